@@ -305,7 +305,7 @@ proc prim::bdpair_lines {p} {
             lappend lines "XM$s$f D$s G$s S$s B$s $model w=$w l=$l"
         }
         for {set i 1} {$i <= $inputs} {incr i} {
-            lappend lines {*}[prim::rmos_lines R$s$i p $rmos_w $rmos_l $rmos_stack [list I$s$i B$s B$s]]
+            lappend lines {*}[prim::rmos_lines RI$s$i p $rmos_w $rmos_l $rmos_stack [list I$s$i B$s B$s]]
         }
     }
     set tops {}

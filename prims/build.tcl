@@ -28,6 +28,8 @@ proc prim::build {proc name params dir} {
 set dir [expr {[info exists env(PRIM_DIR)] ? $env(PRIM_DIR) : "build/prims"}]
 set only [expr {[info exists env(PRIM_ONLY)] ? $env(PRIM_ONLY) : ""}]
 set status 0
+file mkdir $dir
+set rings [open [file join $dir guardring.list] w]
 foreach {proc name params} $prim::sweep {
     if {$only ne "" && ![string match $only $name]} {
         continue
@@ -37,6 +39,10 @@ foreach {proc name params} $prim::sweep {
         set status 1
     } else {
         puts "built $name"
+        if {$proc eq "guardring"} {
+            puts $rings $name
+        }
     }
 }
-quit -noprompt
+close $rings
+exit $status

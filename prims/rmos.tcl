@@ -110,9 +110,9 @@ proc prim::rmos_lines {prefix type w l stack nets} {
         set i1 [expr {$i + 1}]
         set right [expr {$i1 == $count ? $nb : "${prefix}n$i1"}]
         if {$i % 2 == 0} {
-            lappend lines "X${prefix}$i $right $left $left $nwell $model w=$w l=$l"
+            lappend lines "X${prefix}_$i $right $left $left $nwell $model w=$w l=$l"
         } else {
-            lappend lines "X${prefix}$i $left $right $right $nwell $model w=$w l=$l"
+            lappend lines "X${prefix}_$i $left $right $right $nwell $model w=$w l=$l"
         }
     }
     return $lines

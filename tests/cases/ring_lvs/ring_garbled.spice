@@ -1,0 +1,4 @@
+* garbled
+.subckt ring_garbled RING
+.subckt other A
+.ends

@@ -1,0 +1,3 @@
+* ring_island, written by prims/build.tcl
+.subckt ring_island RING
+.ends

@@ -1,0 +1,3 @@
+* ring_nonet, written by prims/build.tcl
+.subckt ring_nonet RING
+.ends

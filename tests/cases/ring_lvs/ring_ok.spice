@@ -1,0 +1,3 @@
+* ring_ok, written by prims/build.tcl
+.subckt ring_ok RING
+.ends

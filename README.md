@@ -1,0 +1,34 @@
+# Susurra
+
+Susurra is a 0.5 V bulk-driven universal biquad for low-frequency sensor front ends on SKY130A. Four multiple-input/output differential difference transconductance amplifiers (MIMO-DDTA) and two grounded MIM capacitors realise the mixed-mode filter of "0.5-V 281-nW Versatile Mixed-Mode Filter Using Multiple-Input/Output Differential Difference Transconductance Amplifiers" (Sections 2 and 3). The blocks are drawn from a small library of parameterised layout primitives, each signed off on its own. A brown-out detector for the same rail is built from the same primitives.
+
+Every layout and netlist is generated from the sources in this repository. Nothing under `build/` is committed.
+
+## Setting up
+
+| command | does |
+| --- | --- |
+| `make` | builds every layout and netlist from source and runs `signoff run` on what is signed off so far (the primitive sweep) |
+| `make test` | runs the project's own tests (tcltest, the ring LVS stand-in), then `signoff run` on every configuration in `signoff/` |
+| `make layout` | builds layouts and netlists only, without sign-off |
+| `make check-ring-lvs` | Magic extraction of every guard-ring cell against its subcircuit |
+
+The build needs Magic 8.3, netgen 1.5, ngspice 45, tclsh 8.6 and the sky130A kit under `$PDK_ROOT` (default `/opt/pdk`). `.ci/run` installs the system packages it calls and runs `make test`. Every package that the plan names is served by the registries this project reaches, so none is replaced.
+
+## Sign-off
+
+The project needs the `signoff` command, which judges what the project has built: DRC with the kit's KLayout deck and Magic's full rules, LVS with sizes, parasitic extraction, and the specification's benches at every corner on the extracted netlists. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending` with its reason, which is not a sign-off.
+
+The limits in `signoff/*.limits.toml` and the pending list are copies of the project's locked files, taken with `rsync -rl --exclude pending ../shared/lock/ .`. The project's `signoff/pending` may only drop or narrow the locked rows, or add rows whose reason starts with `tool:`.
+
+## Layout of the repository
+
+| path | contents |
+| --- | --- |
+| `prims/` | Tcl procs of the primitives, their sweep table and the build script |
+| `benches/` | ngspice decks of the sign-off benches |
+| `rules/` | layout check scripts run under Magic |
+| `signoff/` | configurations, locked limits, pending list |
+| `tests/` | tcltest suites, `cases/` (own inputs), `fixtures/` (taken from elsewhere), `faults/` (planted faults) |
+| `doc/` | reference manual |
+| `layout/`, `xschem/`, `design/`, `speccheck/`, `models/`, `lef/` | the DDTA, biquad and detector, still to come |

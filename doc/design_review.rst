@@ -11,7 +11,7 @@ This table collects the cases found against the plan, with what covers each. The
      - rule for the part
      - covered by
    * - dc bench reads the capacitor ratio
-     - At -20 C the bulk of a divider is fed through R_MOS of 21.9 TOhm each (``rmos`` bench, tt -20 C, extracted) against 1.5 pF of C_B, so its time constant is about 12 s. A 40 ms step only sees the equal C_B units, and a 30 % weaker R_MOS on one input, which moves the DC gain by about 2.8 dB, is read as 0 dB.
+     - At -20 C the bulk of a divider is fed through R_MOS of 21.9 TOhm each (``rmos`` bench, tt -20 C, extracted) against 1.5 pF of C_B, so its time constant is about 12 s. A 40 ms step only sees the equal C_B units. The case estimates that an R_MOS conducting 30 % less on one input moves the settled LP gain to -2.8 dB, which such a step reads within 0.5 dB of 0 dB.
      - The dc bench holds each step until the bulk nodes and VO2 have settled at that corner and fails while VO2 still drifts at the end. The DC gain under mismatch is taken the same way.
      - ``tests:review2_dc_settling`` (dc bench not built)
    * - loop around node Z

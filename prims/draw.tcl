@@ -79,19 +79,22 @@ proc prim::cell_begin {name} {
     box values 0 0 0 0
 }
 
-# save the layout and check every port label stayed on its metal
+# save the layout once every port label sits on its own metal
 proc prim::cell_end {name dir} {
     variable labels
-    select top cell
-    property FIXED_BBOX {}
-    set missing {}
+    set astray {}
     foreach label $labels {
-        if {[llength [port $label index]] == 0} {
-            lappend missing $label
+        findlabel $label
+        select clear
+        select area
+        set layer [setlabel layer]
+        if {$layer ni [lindex [what -list] 0]} {
+            lappend astray "$label ($layer)"
         }
     }
-    if {[llength $missing]} {
-        prim::fail "$name: labels lost their metal: $missing"
+    select clear
+    if {[llength $astray]} {
+        prim::fail "$name: labels off their metal: [join $astray {, }]"
     }
     file mkdir $dir
     save [file join $dir $name]

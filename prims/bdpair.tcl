@@ -16,11 +16,7 @@ proc prim::stack {x y from to} {
 # one well island of fingers with its bulk tap; returns the x of every node,
 # the gate contact and the tap
 proc prim::draw_island {type w l fingers} {
-    if {$type eq "p"} {
-        lassign {pdiff pfetlvt pdc nsd nsc} diff gate dc tap tc
-    } else {
-        lassign {ndiff nfetlvt ndc psd psc} diff gate dc tap tc
-    }
+    lassign [prim::layers $type] diff gate dc tap tc
     set sd 0.4
     set x 0.0
     set nodes {}

@@ -68,6 +68,14 @@ proc prim::device_check {type w l} {
     }
 }
 
+# diffusion, channel, contact, tap and tap contact of a device type
+proc prim::layers {type} {
+    return [dict get {
+        p {pdiff pfetlvt pdc nsd nsc}
+        n {ndiff nfetlvt ndc psd psc}
+    } $type]
+}
+
 proc prim::model {type} {
     return [dict get {p sky130_fd_pr__pfet_01v8_lvt n sky130_fd_pr__nfet_01v8_lvt} $type]
 }

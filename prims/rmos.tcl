@@ -2,11 +2,7 @@
 # every gate tied to its own source; returns the outer box
 proc prim::draw_rmos {type w l stack nets} {
     lassign $nets na nb nwell
-    if {$type eq "p"} {
-        lassign {pdiff pfetlvt pdc nsd nsc} diff gate dc tap tc
-    } else {
-        lassign {ndiff nfetlvt ndc psd psc} diff gate dc tap tc
-    }
+    lassign [prim::layers $type] diff gate dc tap tc
     set end 0.36
     set mid 0.36
     set odd 0.35

@@ -12,15 +12,15 @@ CI budget
    * - primitive layouts and netlists (13 cells)
      - ``make layout``
      - 0.9 s
-   * - tcltest suites (37 cases, Magic and ngspice runs included)
+   * - tcltest suites (43 cases, Magic and ngspice runs included)
      - ``make unit``
-     - 10.5 s
+     - 7.8 s
    * - ring LVS stand-in (3 cells)
      - ``make check-ring-lvs``
      - 0.4 s
    * - ``signoff run signoff/primitives.toml`` (drc, lvs and pex of 13 cells, 3 benches at 5 corners)
      - ``make signoff-all``
-     - 11.6 s
+     - 9.9 s
    * - all of ``make test`` on eight cores
      - ``make test``
      - 14 s

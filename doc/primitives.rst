@@ -361,4 +361,4 @@ Sign-off
 
 ``signoff/primitives.toml`` lists every sweep point, includes the locked corner set and holds the DDTA's R_MOS to at least 4.5 GOhm at every corner. signoff's lvs fails a cell whose schematic holds no device, and netgen reports such a cell as not checked, so the three ring cells stand open under a ``tool:`` row of ``signoff/pending``. ``make check-ring-lvs`` stands in for them. It extracts each ring cell with Magic and fails unless the extracted ports equal the subcircuit's, neither side holds a device, and every net but the substrate is a port or an empty well. It does not check that the ring is closed, which is the guard-ring rule's task.
 
-The tests in ``tests/prims.test`` and ``tests/mim.test`` refuse a parameter just past each limit, compare the C_B unit with the hand formula and with an ngspice run of the kit model, check the R_MOS chain and the divider netlist, and check that the sweep and the configuration list the same cells. ``tests/ring_lvs.test`` runs the stand-in on the cases in ``tests/cases/ring_lvs``.
+The tests in ``tests/prims.test`` and ``tests/mim.test`` refuse a parameter just past each limit, compare the C_B unit with the hand formula and with an ngspice run of the kit model, check the R_MOS chain and the divider netlist, and check that the sweep and the configuration list the same cells. ``tests/ring_lvs.test`` runs the stand-in on the cases in ``tests/cases/ring_lvs``. ``tests/build.test`` checks that a port label with no metal under it stops the build. ``tests/benches.test`` runs the ``rmos`` and ``divider`` decks on ideal stand-ins of their cells with known answers (10 GOhm, an in-band gain of 0.5 on the larger input, a DC gain of 1/3 and no bulk rise).

@@ -11,7 +11,7 @@ This table collects the cases found against the plan, with what covers each. The
      - rule for the part
      - covered by
    * - dc bench reads the capacitor ratio
-     - At -20 C the bulk of a divider is fed through R_MOS of 21.9 TOhm each (``rmos`` bench, tt -20 C, extracted) against 1.5 pF of C_B, so its time constant is about 12 s. A 40 ms step only sees the equal C_B units. The case estimates that an R_MOS conducting 30 % less on one input moves the settled LP gain to -2.8 dB, which such a step reads within 0.5 dB of 0 dB.
+     - At -20 C the bulk of a divider is fed through R_MOS of 21.9 TOhm each (``rmos`` bench, tt -20 C, extracted) against 1.5 pF of C_B, so its time constant is about 12 s. A 40 ms step only sees the equal C_B units. The case estimates that an R_MOS conducting 30 % less on one input moves the settled LP gain to -2.8 dB, which such a step reads within 0.5 dB of 0 dB. On the extracted three-input pfet pair a 10 mV step on one input gives a bulk gain after 40 ms of 0.251 at tt, 0.296 at ss and 0.303 at -20 C, while the settled gain is 0.142, 0.031 and 0.217 (``settling`` and ``divider`` benches, ``signoff sim signoff/primitives.toml settling`` of 2026-12-24). Only ff and 85 C settle within 40 ms.
      - The dc bench holds each step until the bulk nodes and VO2 have settled at that corner and fails while VO2 still drifts at the end. The DC gain under mismatch is taken the same way.
      - ``tests:review2_dc_settling`` (dc bench not built)
    * - loop around node Z

@@ -261,6 +261,8 @@ The ``divider`` bench holds ``bdpair_p_n3_cb0p5`` with its sources at VDD, its g
      - 0.217
      - 0.086
 
+The ``settling`` bench steps one input by 10 mV and prints the bulk gain after 40 ms. No row uses it, and it is run with ``signoff sim signoff/primitives.toml settling``. It gave 0.251, 0.296, 0.297, 0.303 and 0.086 at the five corners in the order above (2026-12-24), so the bulk has not settled after 40 ms at tt, ss and -20 C.
+
 The in-band gain is 9 % under 1/3 at every corner because of the bulk's own capacitance. At 85 C the forward-biased source-bulk junction loads the bulk as much as the C_B units do at 100 Hz, and the stretch row of 0.30 to 0.34 is missed there.
 
 Sweep
@@ -361,4 +363,4 @@ Sign-off
 
 ``signoff/primitives.toml`` lists every sweep point, includes the locked corner set and holds the DDTA's R_MOS to at least 4.5 GOhm at every corner. signoff's lvs fails a cell whose schematic holds no device, and netgen reports such a cell as not checked, so the three ring cells stand open under a ``tool:`` row of ``signoff/pending``. ``make check-ring-lvs`` stands in for them. It extracts each ring cell with Magic and fails unless the extracted ports equal the subcircuit's, neither side holds a device, and every net but the substrate is a port or an empty well. It does not check that the ring is closed, which is the guard-ring rule's task.
 
-The tests in ``tests/prims.test`` and ``tests/mim.test`` refuse a parameter just past each limit, compare the C_B unit with the hand formula and with an ngspice run of the kit model, check the R_MOS chain and the divider netlist, and check that the sweep and the configuration list the same cells. ``tests/ring_lvs.test`` runs the stand-in on the cases in ``tests/cases/ring_lvs``. ``tests/build.test`` checks that a port label with no metal under it stops the build. ``tests/benches.test`` runs the ``rmos`` and ``divider`` decks on ideal stand-ins of their cells with known answers (10 GOhm, an in-band gain of 0.5 on the larger input, a DC gain of 1/3 and no bulk rise).
+The tests in ``tests/prims.test`` and ``tests/mim.test`` refuse a parameter just past each limit, compare the C_B unit with the hand formula and with an ngspice run of the kit model, check the R_MOS chain and the divider netlist, and check that the sweep and the configuration list the same cells. ``tests/ring_lvs.test`` runs the stand-in on the cases in ``tests/cases/ring_lvs``. ``tests/build.test`` checks that a port label with no metal under it stops the build. ``tests/benches.test`` runs the ``rmos`` and ``divider`` decks on ideal stand-ins of their cells with known answers (10 GOhm, an in-band gain of 0.5 on the larger input, a DC gain of 1/3, no bulk rise, and the step decayed by exp(-40 ms / 1.33 s) from 0.5 toward 1/3).

@@ -43,4 +43,11 @@ test divider-level-known {the divider bench reads no bulk rise without a junctio
     expr {abs([dict get [run_bench bdpair_divider.sp divider_ideal.spice] bulk_mv]) < 0.01}
 } 1
 
+# 1 TOhm / 3 against 4 pF decays with 1.33 s from the capacitive 0.5 toward 1/3
+test settling-known {the settling bench reads the partly decayed step at 40 ms} {
+    set tau [expr {1e12 / 3 * 4e-12}]
+    set expected [expr {1.0 / 3 + (0.5 - 1.0 / 3) * exp(-0.04 / $tau)}]
+    near [dict get [run_bench bdpair_settling.sp divider_ideal.spice] gain_40ms] $expected 0.01
+} ok
+
 cleanupTests

@@ -4,11 +4,15 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 
 proc magic_case {script} {
     global root env
+    set path [file join $root tests cases labels $script]
+    if {![file readable $path]} {
+        return "no case $path"
+    }
     set out [makeDirectory build_case]
     set env(PRIM_ROOT) $root
     set env(PRIM_OUT) $out
     set magic [list magic -dnull -noconsole -rcfile $env(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc]
-    set status [catch {exec {*}$magic [file join $root tests cases build $script] 2>@1} log]
+    set status [catch {exec {*}$magic $path 2>@1} log]
     set saved [llength [glob -nocomplain -directory $out *.mag]]
     removeDirectory build_case
     set said [lsearch -inline -regexp [split $log \n] {^(saved|refused)}]

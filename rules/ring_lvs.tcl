@@ -79,7 +79,6 @@ proc ring::check {cell dir work} {
     return ""
 }
 
-namespace eval ring {}
 set failed 0
 foreach var {RING_CELLS RING_DIR RING_WORK} {
     if {![info exists env($var)] || $env($var) eq ""} {

@@ -211,11 +211,10 @@ proc prim::draw_bdpair {p} {
 
     # input lines from the R_MOS A ends to the drops, right of the array
     set groups [expr {2 * $inputs}]
-    set ax0 [expr {$x_left + 3.0}]
     set probe [prim::mim_plan 1 $groups 1 $inputs]
     set array_w [expr {[lindex $probe 0] * ($side + 1.5) - 1.5}]
     set in_y [expr {$rmos_top + 0.8}]
-    set drop_x0 [expr {max($right, $ax0 + $array_w) + 2.0}]
+    set drop_x0 [expr {$right + 2.0}]
     set k 0
     foreach {s i ax ay} $pins {
         set ly [expr {$in_y + $k * 1.0}]
@@ -259,7 +258,8 @@ proc prim::draw_bdpair {p} {
         }
     }
     set ay0 [expr {[lindex $pair_outer 3] + 3.0}]
-    set margin [expr {$drop_right - $ax0 - $array_w + 1.0}]
+    set ax0 [expr {$drop_right - $array_w}]
+    set margin 1.0
     set local [prim::at $ax0 $ay0 [list prim::draw_mimarray $side 1 $groups 1 $inputs $tops $bottoms RING $margin]]
     set array_outer [list [expr {[lindex $local 0] + $ax0}] [expr {[lindex $local 1] + $ay0}] \
         [expr {[lindex $local 2] + $ax0}] [expr {[lindex $local 3] + $ay0}]]
@@ -287,7 +287,7 @@ proc prim::draw_bdpair {p} {
     }
 
     # tie the two rings
-    set sx [expr {[lindex $pair_inner 0] - 0.5}]
+    set sx [lindex $pair_inner 2]
     prim::rect m1 $sx [lindex $pair_outer 3] [expr {$sx + 0.5}] [expr {[lindex $array_outer 1] + 0.5}]
 }
 

@@ -37,7 +37,7 @@ proc prim::rect {layer x0 y0 x1 y1} {
     paint $layer
 }
 
-proc prim::erase {layer x0 y0 x1 y1} {
+proc prim::clear {layer x0 y0 x1 y1} {
     prim::box_um $x0 $y0 $x1 $y1
     erase $layer
 }
@@ -97,5 +97,6 @@ proc prim::cell_end {name dir} {
         prim::fail "$name: labels off their metal: [join $astray {, }]"
     }
     file mkdir $dir
+    gds write [file join $dir $name.gds]
     save [file join $dir $name]
 }

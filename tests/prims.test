@@ -1,7 +1,7 @@
 package require tcltest
 namespace import tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach file {lib guardring mimarray rmos bdpair sweep} {
+foreach file {lib guardring mimarray rmos bdpair mirror sweep} {
     source [file join $root prims $file.tcl]
 }
 

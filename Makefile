@@ -3,8 +3,10 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+JOBS ?= $(shell nproc)
+RING_LAYOUTS = $(wildcard build/prims/*.gds)
 
-.PHONY: all layout prims test unit check-ring-lvs signoff signoff-all clean
+.PHONY: all layout prims test unit check-ring-lvs check-rings ring-verdicts signoff signoff-all clean
 
 all: layout signoff
 
@@ -25,6 +27,26 @@ check-ring-lvs: prims
 	RING_CELLS="$$(cat build/prims/guardring.list)" RING_DIR=build/prims RING_WORK=build/run/ring_lvs \
 	    $(MAGIC) rules/ring_lvs.tcl 2>&1 | grep '^ring-lvs' ; exit $${PIPESTATUS[0]}
 
+# guard-ring rule on every built layout, one Magic run each
+check-rings: layout
+	@rm -rf build/run/guard_rings
+	@$(MAKE) --no-print-directory -j$(JOBS) ring-verdicts
+	@status=0; count=0; \
+	for out in build/run/guard_rings/*.out; do \
+	    [ -e "$$out" ] || break; \
+	    count=$$((count + 1)); cell=$$(basename $$out .out); log=build/run/guard_rings/$$cell.log; \
+	    grep -a '^guard-rings ' $$log || echo "guard-rings $$cell: error: no verdict, $$(cat $$out)"; \
+	    { grep -qx 'status 0' $$out && grep -aq "^guard-rings $$cell: clean (" $$log; } || status=1; \
+	done; \
+	[ $$count -gt 0 ] || { echo "guard-rings: no layout to check"; status=1; }; \
+	exit $$status
+
+ring-verdicts: $(patsubst build/prims/%.gds,build/run/guard_rings/%.out,$(RING_LAYOUTS))
+
+build/run/guard_rings/%.out: build/prims/%.gds
+	@mkdir -p $(@D)
+	@RING_GDS=$< RING_WORK=$(@D)/$* $(MAGIC) rules/guard_rings.tcl > $(@D)/$*.log 2>&1; echo "status $$?" > $@
+
 unit:
 	cd tests && tclsh all.tcl
 
@@ -39,6 +61,7 @@ signoff-all: layout
 test: layout
 	@$(MAKE) --no-print-directory unit
 	@$(MAKE) --no-print-directory check-ring-lvs
+	@$(MAKE) --no-print-directory check-rings
 	@$(MAKE) --no-print-directory signoff-all
 
 clean:

@@ -1,0 +1,2 @@
+prim::cell_begin empty
+case_end empty {} {}

@@ -1,0 +1,8 @@
+prim::cell_begin three_nets
+set body {}
+foreach side {A B C} x {0 6 12} {
+    case_fet $x 0 p B$side
+    lappend body "XM$side D G S B$side sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5"
+}
+prim::draw_ring [list -3 -2 [expr {3 * 6.0}] 3] p 0.5 0.5 0 ""
+case_end three_nets {} $body

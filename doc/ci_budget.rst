@@ -1,7 +1,7 @@
 CI budget
 =========
 
-``.ci/run`` calls ``make test`` and then prints ``signoff/pending``. CI must end within 60 minutes, and the target is 45 minutes on two cores. The times below were measured on 2026-12-24 on this machine, each stage run alone from an empty ``build/`` under ``taskset -c 0,1``.
+``.ci/run`` calls ``make test`` and then prints ``signoff/pending``. CI must end within 60 minutes, and the target is 45 minutes on two cores. The times below were measured on 2026-12-24 on this machine, the stages run one after another from an empty ``build/`` under ``taskset -c 0,1``.
 
 .. list-table::
    :header-rows: 1
@@ -9,20 +9,20 @@ CI budget
    * - stage
      - command
      - time on two cores
-   * - primitive layouts and netlists (13 cells)
+   * - primitive layouts, GDS and netlists (27 cells)
      - ``make layout``
-     - 0.9 s
-   * - tcltest suites (43 cases, Magic and ngspice runs included)
+     - 1.6 s
+   * - tcltest suites (137 cases, Magic and ngspice runs included)
      - ``make unit``
-     - 7.8 s
-   * - ring LVS stand-in (3 cells)
+     - 16.3 s
+   * - ring LVS stand-in (5 cells)
      - ``make check-ring-lvs``
-     - 0.4 s
-   * - ``signoff run signoff/primitives.toml`` (drc, lvs and pex of 13 cells, 3 benches at 5 corners)
+     - 0.5 s
+   * - guard-ring rule (27 layouts)
+     - ``make check-rings``
+     - 5.1 s
+   * - ``signoff run signoff/primitives.toml`` (drc, lvs and pex of 27 cells, 3 benches at 5 corners, the ring_deleted fault)
      - ``make signoff-all``
-     - 9.9 s
-   * - all of ``make test`` on eight cores
-     - ``make test``
-     - 14 s
+     - 42.2 s
 
-The primitives take under 30 s of the 45 minutes. The plan's estimate for the finished biquad is 90 to 107 CPU minutes, most of it in about 50 transients, so about 44 minutes of the two-core target remain for the DDTA and biquad benches, the four RC extractions and the six fault builds. The primitive sweep will grow with the mirror and the full sweeps, at about 1 s of drc, lvs and pex per cell, and the MIM-heavy cells take longer to extract as they grow (Magic's resistance extraction takes 2 to 3 minutes for 256 MIM units).
+The primitives take about 66 s of the 45 minutes, of which the ring_deleted fault (a copy of the project, rebuilt and checked) takes about 25 s. The plan's estimate for the finished biquad is 90 to 107 CPU minutes, most of it in about 50 transients, so about 43 minutes of the two-core target remain for the DDTA and biquad benches, the four RC extractions and the six fault builds. Each fault copies the project and its build, so a fault's time grows with the build. MIM-heavy cells take longer to extract as they grow (Magic's resistance extraction takes 2 to 3 minutes for 256 MIM units), while the 120-unit ``mimarray_2x40_d`` passes drc, lvs and pex within the times above.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table collects the cases found against the plan, with what covers each. The nine findings of the plan's first review enter with the sizing script. The cases below came from a second reading of the plan and the specification, in which nothing was simulated. Each was checked against the plan's own figures and, where the part exists, against the primitives' runs. None of the parts they concern is built yet, so each stands as a ``tests:`` row of ``signoff/pending`` and its rule is written here for the part that will carry it.
+This table collects the cases found against the plan, with what covers each. The nine findings of the plan's first review enter with the sizing script. The cases below came from a second reading of the plan and the specification, in which nothing was simulated. Each was checked against the plan's own figures and, where the part exists, against the primitives' runs. Where the part a case concerns is not built yet, the case stands as a ``tests:`` row of ``signoff/pending`` and its rule is written here for the part that will carry it.
 
 .. list-table::
    :header-rows: 1
@@ -29,6 +29,6 @@ This table collects the cases found against the plan, with what covers each. The
    * - ring rule against the floorplan
      - The area budget puts the DDTA transistors under the C1 and C2 array, whose ring then encloses their wells and rings, which a rule that wants each ring to enclose nothing else fails. Moving them out leaves about 0.018 mm2 of the 0.1 mm2 for four DDTAs.
      - An array's ring may also enclose cells that lie under the array and carry their own rings. The fixed-gap test and one separate ring for each array and pair stay.
-     - ``tests:review2_ring_floorplan`` (rule and biquad layout not built)
+     - The rule is built: ``rules/guard_rings.tcl`` with the cases nested_ok_a, nested_ok_b and nested_pair_noring of ``tests/cases/rings``. ``tests:review2_ring_floorplan`` stands for the biquad layout, not built.
 
 Two figures of the plan did not hold in the primitives' runs. A pfet R_MOS pair of 0.42/2 measures 1.67 GOhm at tt 85 C, not 8.9 GOhm, so the DDTA's R_MOS is two pairs of 0.42/4 (7.50 GOhm there). The bulk settles in seconds rather than 0.25 s at -20 C, as the first case shows, which the start-up bench must allow for.

@@ -1,7 +1,7 @@
 Layout primitives
 =================
 
-Every primitive is a Tcl proc in the ``prim`` namespace that checks its parameters, returns a drawing script for Magic and the matching SPICE subcircuit, both from the same parameters. ``prims/build.tcl`` runs under Magic in batch mode, draws every point of ``prims/sweep.tcl`` as its own top cell and writes ``build/prims/CELL.mag`` and ``build/prims/CELL.spice``. No kit cell or device generator is used. Every shape is painted by the procs, and ports are labelled on metal in the top cell. A proc that is given a parameter outside its limits stops with an error that names the parameter, and the build fails.
+Every primitive is a Tcl proc in the ``prim`` namespace that checks its parameters, returns a drawing script for Magic and the matching SPICE subcircuit, both from the same parameters. ``prims/build.tcl`` runs under Magic in batch mode, draws every point of ``prims/sweep.tcl`` as its own top cell and writes ``build/prims/CELL.mag``, ``build/prims/CELL.gds`` and ``build/prims/CELL.spice``. No kit cell or device generator is used. Every shape is painted by the procs, and ports are labelled on metal in the top cell. A proc that is given a parameter outside its limits stops with an error that names the parameter, and the build fails.
 
 Coordinates are in microns and are snapped to the 5 nm grid. A subcircuit never carries ``m=``. Parallel devices and units are written as repeated instances.
 
@@ -175,7 +175,7 @@ Bulk-driven pair
 
 ``prim::bdpair`` draws two bulk-driven transistors, A and B, each in its own well, and feeds each bulk from an n-input C_B divider with one MIM unit and one R_MOS for every input. The pfet pair is drawn as four n-well islands in the order A B B A with nf/2 fingers in each, which is common-centroid. The nfet pair is drawn as two islands A B, each an isolated p-well in its own deep n-well with nf fingers, so that every driven bulk has one well. It is mirror-symmetric but not common-centroid. Each island carries its bulk tap at its right end and a gate bar with its contact at its left end.
 
-Horizontal met2 rails run under and over the islands (sources below, drains, gates and bulks above) and carry the port labels at their left end. Each node reaches its own rail with a met1 stub and one via1. The R_MOS row sits above the rails. Each R_MOS has A on its input and B and WELL on the bulk of its side, through two met2 bulk lines that are tied to the bulk rails with met3 jumpers. A p guard ring surrounds the islands, the rails and the R_MOS row. The C_B array (one unit for each input, dummy ring, its own p ring) sits above it. Its top plates are the inputs, where the input ports are labelled, and its bottom plates join the bulk of their side. Met4 drops at the right of the array carry every input and both bulks down to met3 input lines over the R_MOS row. The two rings are joined in met1.
+Horizontal met2 rails run under and over the islands (sources below, drains, gates and bulks above) and carry the port labels at their left end. Each node reaches its own rail with a met1 stub and one via1. The R_MOS row sits above the rails. Each R_MOS has A on its input and B and WELL on the bulk of its side, through two met2 bulk lines that are tied to the bulk rails with met3 jumpers. A p guard ring surrounds the islands, the rails and the R_MOS row. The C_B array (one unit for each input, dummy ring, its own p ring) sits above it, aligned at its right end with a field of met4 drops to the right of the R_MOS row, so that its ring stays within a few microns of its buses. Its top plates are the inputs, where the input ports are labelled, and its bottom plates join the bulk of their side. The drops carry every input and both bulks down to met3 input lines over the R_MOS row. The two rings are joined in met1 at the right.
 
 .. list-table::
    :header-rows: 1
@@ -253,7 +253,7 @@ The ``divider`` bench holds ``bdpair_p_n3_cb0p5`` with its sources at VDD, its g
      - 0.303
      - 0.303
      - 0.303
-     - 0.248
+     - 0.246
    * - DC gain
      - 0.142
      - 0.031
@@ -265,10 +265,72 @@ The ``settling`` bench steps one input by 10 mV and prints the bulk gain after 4
 
 The in-band gain is 9 % under 1/3 at every corner because of the bulk's own capacitance. At 85 C the forward-biased source-bulk junction loads the bulk as much as the C_B units do at 100 Hz, and the stretch row of 0.30 to 0.34 is missed there.
 
+Current mirror
+--------------
+
+``prim::mirror`` draws a common-centroid current mirror with one drain for every entry of a ratio list. The unit is two fingers that share a drain in the middle, and neighbouring units share their sources, so output k takes 2 r\ :sub:`k` units. The units of half the array are ordered by (j + 0.5)/r\ :sub:`k` for j = 0 .. r\ :sub:`k` - 1, which spreads every output along the row ({1 1 2} gives 2 0 1 2). With two rows the second row is the first one reversed, which is point-symmetric about the centre. With one row the reversed half follows the first. Either way every output has its centroid at the centre of the array, in x and in y, for any ratio list.
+
+Every row ends in ``dummies`` dummy fingers on the same diffusion at both ends. Their gates and both their diffusion ends are tied to S through poly contacts and an li strap under the row, so they are off and carry no current. With ``cascode`` above zero every finger is a self-cascode: a bottom device of L = cascode next to the source and a top device of L = l next to the drain, with an uncontacted diffusion node between them. All active gates join one poly bar over the row, contacted at its left end.
+
+Each row has its drain, G and WELL rails in met2 above it and its S rail below. A second row sits over the rails of the first with rails of its own, and like nets of the two rows are joined by met3 at the left end. The labels are on the rails of the first row. The body is tapped at the right end of every row and by a tap strip under it, which keeps all diffusion within the 15 um latch-up distance of a tap on the long cascode rows. A pfet mirror has one n-well over both rows. An nfet mirror sits in the substrate with p taps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - default
+     - limits
+     - meaning
+   * - type
+     - p
+     - p, n
+     - pfet_01v8_lvt or nfet_01v8_lvt
+   * - w, l
+     - 1, 1
+     - as for the kit devices
+     - finger size (top device with a cascode)
+   * - ratios
+     - {1 1}
+     - two or more entries, each 1 to 16
+     - units of each drain, the input first
+   * - dummies
+     - 1
+     - 1 to 4
+     - dummy fingers at each end of every row
+   * - cascode
+     - 0
+     - 0, or an L within the kit's limits
+     - L of the self-cascode bottom device
+   * - rows
+     - 2
+     - 1, 2
+     - rows of units
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - layer
+     - meaning
+   * - D0 .. Dn-1
+     - met2
+     - drain of each entry, D0 the input (tied to G outside the cell)
+   * - G
+     - met2
+     - every active gate
+   * - S
+     - met2
+     - sources and every dummy
+   * - WELL
+     - met2
+     - n-well tap (type p) or substrate tap (type n)
+
+The subcircuit repeats one instance for every drawn transistor, dummies included, so an output of ratio r has 4r transistors (8r with a cascode). signoff's lvs combines parallel fingers and leaves out, on both sides, the dummies whose terminals all sit on S, so for them it checks only that they are shorted. Cascode dummies carry an internal node and are compared in full. A copy of a sweep cell whose subcircuit had one drain moved to another net, and one whose subcircuit had one L changed, both failed lvs.
+
 Sweep
 -----
 
-Every point is a cell of ``signoff/primitives.toml``. The verdicts are those of ``make test`` (signoff 1.6c, run of 2026-12-24), whose last line was ``SIGNOFF OPEN``, open only for the lvs of the ring cells.
+Every point is a cell of ``signoff/primitives.toml``. The verdicts are those of ``make test`` (signoff 1.6c, run of 2026-12-24), whose last line was ``SIGNOFF OPEN``, open only for the lvs of the ring cells. The last column is the verdict of ``make check-rings`` in the same run.
 
 .. list-table::
    :header-rows: 1
@@ -279,88 +341,294 @@ Every point is a cell of ``signoff/primitives.toml``. The verdicts are those of 
      - drc
      - lvs
      - pex
+     - rings
    * - guardring_p_10x10
      - p, 10 x 10, ring 0.5, pitch 0.5
      - 127
      - pass
      - open (tool), stand-in match
      - pass
+     - clean
    * - guardring_n_20x8
      - n, 20 x 8, ring 0.42, pitch 0.4
      - 195
      - pass
      - open (tool), stand-in match
      - pass
+     - clean
    * - guardring_n_dnw_12x12
      - n with deep n-well, 12 x 12, ring 0.5, pitch 0.6
      - 178
      - pass
      - open (tool), stand-in match
      - pass
+     - clean
+   * - guardring_p_1x1
+     - p, 1 x 1, ring 0.42, pitch 0.4 (smallest)
+     - 4.4
+     - pass
+     - open (tool), stand-in match
+     - pass
+     - clean
+   * - guardring_p_240x200
+     - p, 240 x 200, ring 0.5, pitch 0.5 (around the C1 and C2 array)
+     - 48552
+     - pass
+     - open (tool), stand-in match
+     - pass
+     - clean
    * - rmos_p_0p42x0p35_s1
      - p, 0.42/0.35, one pair
      - 6.0
      - pass
      - pass
      - pass
+     - clean
    * - rmos_p_0p42x2_s1
      - p, 0.42/2, one pair
      - 15.4
      - pass
      - pass
      - pass
+     - clean
    * - rmos_p_0p42x4_s2
      - p, 0.42/4, two pairs (the DDTA's)
      - 51.3
      - pass
      - pass
      - pass
+     - clean
    * - rmos_n_0p42x0p15_s1
      - n, 0.42/0.15, one pair
      - 4.2
      - pass
      - pass
      - pass
+     - clean
+   * - rmos_n_0p42x4_s2
+     - n, 0.42/4, two pairs
+     - 46.8
+     - pass
+     - pass
+     - pass
+     - clean
+   * - rmos_p_1x8_s4
+     - p, 1/8, four pairs
+     - 230
+     - pass
+     - pass
+     - pass
+     - clean
    * - mimarray_1x1_d
      - one 15.6 um unit, dummy ring
      - 3394
      - pass
      - pass
      - pass
+     - clean
    * - mimarray_2x3_d
      - two groups of three 15.6 um units in 2 x 3, dummy ring
      - 7234
      - pass
      - pass
      - pass
+     - clean
    * - mimarray_2x2
      - two groups of two 11 um units, no dummies
      - 1064
      - pass
      - pass
      - pass
+     - clean
+   * - mimarray_1x2_3um
+     - one group of two 3 um units, dummy ring
+     - 518
+     - pass
+     - pass
+     - pass
+     - clean
+   * - mimarray_2x40_d
+     - two groups of forty 15.6 um units in 8 x 10, dummy ring (C1 and C2 of 20 pF)
+     - 38998
+     - pass
+     - pass
+     - pass
+     - clean
    * - bdpair_p_n3_cb0p5
      - p, 4/1, nf 2, three inputs, 0.5 pF, R_MOS 0.42/4 x 2
      - 15805
      - pass
      - pass
      - pass
+     - clean
    * - bdpair_p_n2_cb0p25
      - p, 2/0.5, nf 4, two inputs, 0.25 pF, R_MOS 0.42/0.35
-     - 5742
+     - 4982
      - pass
      - pass
      - pass
+     - clean
    * - bdpair_n_n2_cb0p25
      - n, 2/0.5, nf 2, two inputs, 0.25 pF, R_MOS 0.42/4 x 2
      - 8902
      - pass
      - pass
      - pass
+     - clean
+   * - bdpair_n_n3_cb0p5
+     - n, 4/1, nf 2, three inputs, 0.5 pF, R_MOS 0.42/4 x 2
+     - 16444
+     - pass
+     - pass
+     - pass
+     - clean
+   * - bdpair_p_n1_l0p35
+     - p, 0.42/0.35, nf 2, one input, 0.1 pF, R_MOS 0.42/4 x 2
+     - 3484
+     - pass
+     - pass
+     - pass
+     - clean
+   * - bdpair_p_n4_l4
+     - p, 8/4, nf 4, four inputs, 0.5 pF, R_MOS 0.42/4 x 2
+     - 22398
+     - pass
+     - pass
+     - pass
+     - clean
+   * - mirror_p_1x1_l1
+     - p, 2/1, 1:1
+     - 306
+     - pass
+     - pass
+     - pass
+     - clean
+   * - mirror_n_1x3_l0p15
+     - n, 1/0.15, 1:3
+     - 225
+     - pass
+     - pass
+     - pass
+     - clean
+   * - mirror_p_112_l0p35
+     - p, 1/0.35, 1:1:2, two dummies
+     - 328
+     - pass
+     - pass
+     - pass
+     - clean
+   * - mirror_n_1x1x1_sc8
+     - n, 1/1 over 1/8 self-cascode, 1:1:1
+     - 1556
+     - pass
+     - pass
+     - pass
+     - clean
+   * - mirror_p_11111_sc4
+     - p, 2/1 over 2/4 self-cascode, 1:1:1:1:1, one row
+     - 1468
+     - pass
+     - pass
+     - pass
+     - clean
+
+Guard-ring rule
+---------------
+
+Every MIM array and every bulk-driven pair carries its own closed tap ring. ``rules/guard_rings.tcl`` checks this on a layout without relying on anything that the ring's generator draws. ``make check-rings`` runs it under Magic on the GDS of every built layout (the primitive sweep today) with the cell's SPICE netlist beside it, one Magic run for each layout, and prints one line for each finding. The target fails on any finding and on any layout that gives no verdict.
+
+The script reads the GDS, flattens the cell, saves it and extracts it. It then works on the saved shapes and the extraction.
+
+.. list-table::
+   :header-rows: 1
+
+   * - object
+     - how it is found
+   * - MIM unit
+     - a connected shape of capm and its contacts
+   * - MIM array
+     - units that lie within 3 um of each other
+   * - bulk-driven well
+     - the n-well (pfet) or deep n-well (nfet) under a transistor of the extraction whose bulk net is a signal
+   * - closed tap ring
+     - a connected shape of p+ or n+ tap diffusion, contacts included, that encloses a free region
+
+A bulk net is a signal unless it is named VDD, VSS, VPWR, VGND, VPB, VNB, VSUBS, GND, VCC, AVDD, AVSS, DVDD, DVSS or WELL (in any case, after the last ``/`` of a hierarchical name). The primitives name their well ports WELL for this reason. An unnamed net is a signal.
+
+Each array and each well is matched to the smallest free region of a ring that holds it whole. A ring whose region holds a well only partly, such as the n+ seal over the edge of a deep n-well, does not count for that well. The rule then reports:
+
+- an array or well that no closed ring holds (``has no closed tap ring``),
+- an array or well whose innermost ring also holds an array, or another kind of object, so that a ring around a larger cell never counts for an array or well inside it (``has no ring of its own``),
+- wells of more than two bulk nets under one ring, which is more than the two sides of one pair,
+- a ring whose free region reaches more than 25 um beyond the objects it holds, on any side (the widest bus field of the procs leaves 21 um),
+- a count of MIM units that differs between the drawn shapes, the extraction and the netlist, or a count of transistors with a signal bulk that differs between the extraction and the netlist.
+
+A missing or truncated GDS (its records are walked from HEADER to ENDLIB), a GDS without the cell of its file name, a cell with no shapes, a missing or unreadable netlist or extraction, and an unreadable line all end the run with an error, because Magic loads a missing file as an empty cell without one. An array ring may hold cells that carry their own rings, which is how the DDTA transistors sit under the C1 and C2 array.
+
+The rule does not check the ring's strap, its contacts or the net it is tied to, nor the well tie of a supply-named bulk. It does not tell two pairs apart whose wells carry only two bulk nets between them, and it takes a well tied to a signal-named net as bulk-driven even where nothing drives it.
+
+The planted fault ``ring_deleted`` (``tests/faults/ring_deleted.patch``, a ``[[fault]]`` of ``signoff/primitives.toml``) draws every bulk-driven pair without its ring, and ``make check-rings`` must then print ``has no closed tap ring``.
 
 Sign-off
 --------
 
-``signoff/primitives.toml`` lists every sweep point, includes the locked corner set and holds the DDTA's R_MOS to at least 4.5 GOhm at every corner. signoff's lvs fails a cell whose schematic holds no device, and netgen reports such a cell as not checked, so the three ring cells stand open under a ``tool:`` row of ``signoff/pending``. ``make check-ring-lvs`` stands in for them. It extracts each ring cell with Magic and fails unless the extracted ports equal the subcircuit's, neither side holds a device, and every net but the substrate is a port or an empty well. It does not check that the ring is closed, which is the guard-ring rule's task.
+``signoff/primitives.toml`` lists every sweep point, includes the locked corner set and holds the DDTA's R_MOS to at least 4.5 GOhm at every corner. signoff's lvs fails a cell whose schematic holds no device, and netgen reports such a cell as not checked, so the five ring cells stand open under a ``tool:`` row of ``signoff/pending``. ``make check-ring-lvs`` stands in for them. It extracts each ring cell with Magic and fails unless the extracted ports equal the subcircuit's, neither side holds a device, and every net but the substrate is a port or an empty well. It does not check that the ring is closed, which is the guard-ring rule's task.
 
-The tests in ``tests/prims.test`` and ``tests/mim.test`` refuse a parameter just past each limit, compare the C_B unit with the hand formula and with an ngspice run of the kit model, check the R_MOS chain and the divider netlist, and check that the sweep and the configuration list the same cells. ``tests/ring_lvs.test`` runs the stand-in on the cases in ``tests/cases/ring_lvs``. ``tests/build.test`` checks that a port label with no metal under it stops the build. ``tests/benches.test`` runs the ``rmos`` and ``divider`` decks on ideal stand-ins of their cells with known answers (10 GOhm, an in-band gain of 0.5 on the larger input, a DC gain of 1/3, no bulk rise, and the step decayed by exp(-40 ms / 1.33 s) from 0.5 toward 1/3).
+The tests in ``tests/prims.test`` and ``tests/mim.test`` refuse a parameter just past each limit, compare the C_B unit with the hand formula and with an ngspice run of the kit model, check the R_MOS chain and the divider netlist, and check that the sweep and the configuration list the same cells. ``tests/ring_lvs.test`` runs the stand-in on the cases in ``tests/cases/ring_lvs``. ``tests/build.test`` checks that a port label with no metal under it stops the build. ``tests/mirror.test`` checks the mirror's placement (every output's centroid at the array's centre for several ratio lists in both row settings), its transistor count and terminals, and its limits. ``tests/benches.test`` runs the ``rmos`` and ``divider`` decks on ideal stand-ins of their cells with known answers (10 GOhm, an in-band gain of 0.5 on the larger input, a DC gain of 1/3, no bulk rise, and the step decayed by exp(-40 ms / 1.33 s) from 0.5 toward 1/3).
+
+``tests/guard_rings.test`` draws the layouts of ``tests/cases/rings`` under Magic and runs the rule on each, and tests its shape, netlist and stream readers without Magic. The cases and what the rule gives for each:
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - layout
+     - result
+   * - every sweep cell
+     - the built primitives (``make check-rings``)
+     - clean
+   * - ring_deleted
+     - ``mimarray_2x3_d`` with its tap erased
+     - no closed tap ring
+   * - mim_noring
+     - two MIM units drawn without a ring
+     - no closed tap ring
+   * - nmos_dnw_noring
+     - two nfets, each in a deep n-well with its n+ seal, no p ring
+     - no closed tap ring for each well
+   * - ring_open
+     - ``mimarray_1x1_d`` with 1 um of one side of its ring cut
+     - no closed tap ring
+   * - pmos_vdd
+     - a pfet whose well tap is VDD, no ring
+     - clean
+   * - pmos_signal
+     - the same pfet with its well tap named BA
+     - no closed tap ring
+   * - nested_ok_a, nested_ok_b
+     - a pfet with its own ring under a MIM array inside the array's ring, drawn in either order
+     - clean
+   * - nested_pair_noring
+     - the same pfet without its own ring
+     - no ring of its own, for the array and the well
+   * - pair_ring
+     - two pfets of two bulk nets in one ring
+     - clean
+   * - three_nets
+     - three pfets of three bulk nets in one ring
+     - more bulk nets than one pair
+   * - mim_gap_25p0, mim_gap_25p1
+     - one unit with its ring 25.0 um and 25.1 um away
+     - clean, more than 25.00 um
+   * - mim_apart_3p0, mim_apart_3p1
+     - two units 3.0 um and 3.1 um apart in one ring
+     - clean (one array), no ring of its own (two arrays)
+   * - mim_count
+     - one unit drawn, two in the netlist
+     - count differs
+   * - empty
+     - a cell with no shapes
+     - error
+   * - (made by the test)
+     - a missing GDS, a GDS cut in half, a GDS without its netlist, a netlist cut inside its subcircuit
+     - error

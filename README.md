@@ -9,9 +9,10 @@ Every layout and netlist is generated from the sources in this repository. Nothi
 | command | does |
 | --- | --- |
 | `make` | builds every layout and netlist from source and runs `signoff run` on what is signed off so far (the primitive sweep) |
-| `make test` | runs the project's own tests (tcltest, the ring LVS stand-in), then `signoff run` on every configuration in `signoff/` |
+| `make test` | runs the project's own tests (tcltest, the ring LVS stand-in, the guard-ring rule), then `signoff run` on every configuration in `signoff/` |
 | `make layout` | builds layouts and netlists only, without sign-off |
 | `make check-ring-lvs` | Magic extraction of every guard-ring cell against its subcircuit |
+| `make check-rings` | the guard-ring rule (`rules/guard_rings.tcl`) on the GDS of every built layout |
 
 The build needs Magic 8.3, netgen 1.5, ngspice 45, tclsh 8.6 and the sky130A kit under `$PDK_ROOT` (default `/opt/pdk`). `.ci/run` installs the system packages it calls and runs `make test`. Every package that the plan names is served by the registries this project reaches, so none is replaced.
 

@@ -379,7 +379,7 @@ proc guard::read_spice {path top} {
                 return -code error "$path: .subckt $name has no .ends"
             }
             set name [lindex $card 1]
-            dict set subckts $name ports [lrange $card 2 end]
+            dict set subckts $name ports [lsearch -all -inline -not [lrange $card 2 end] *=*]
             dict set subckts $name cards {}
         } elseif {$word eq ".ends"} {
             if {$name eq ""} {

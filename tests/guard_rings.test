@@ -234,6 +234,12 @@ test shapes-spice-ports {an instance with the wrong number of nets fails} -setup
     guard::read_spice $path top
 } -returnCodes error -match glob -result {*X1 has 3 nets for the 4 ports of half}
 
+test shapes-spice-params {parameters on a .subckt line are not ports} -setup {
+    set path [makeFile ".subckt half D G S B mult=1\nXM0 D G S B sky130_fd_pr__pfet_01v8_lvt\n.ends\n.subckt top A\nX1 A A A A half mult=2\n.ends" params.spice]
+} -body {
+    guard::read_spice $path top
+} -result {mim 0 fet 1 signal 1}
+
 test shapes-spice-unknown {an instance of an unknown subcircuit fails} -setup {
     set path [makeFile ".subckt top A\nX1 A B other\n.ends" unknown.spice]
 } -body {

@@ -18,14 +18,19 @@ proc guard::where {box} {
     return "([guard::um $x0], [guard::um $y0]) to ([guard::um $x1], [guard::um $y1]) um"
 }
 
-# rects of every layer of a flat .mag, keyed by layer
-proc guard::read_mag {path} {
+proc guard::read_lines {path what} {
     if {![file readable $path]} {
-        return -code error "no flattened layout $path"
+        return -code error "no $what $path"
     }
     set in [open $path]
     set lines [split [read $in] \n]
     close $in
+    return $lines
+}
+
+# rects of every layer of a flat .mag, keyed by layer
+proc guard::read_mag {path} {
+    set lines [guard::read_lines $path "flattened layout"]
     if {[lindex $lines 0] ne "magic"} {
         return -code error "$path is not a Magic layout"
     }
@@ -142,15 +147,14 @@ proc guard::near {gap a b} {
     return [expr {$dx <= $gap && $dy <= $gap}]
 }
 
-# groups of boxes linked by a test, as lists of boxes
-proc guard::groups {boxes test} {
+# groups of boxes linked by a test that never links boxes more than reach apart in x
+proc guard::groups {boxes test {reach 0}} {
     set n [llength $boxes]
     set order [lsort -integer -index 0 $boxes]
     set parent {}
     for {set i 0} {$i < $n} {incr i} {
         lappend parent $i
     }
-    set reach [expr {[lindex $test 0] eq "guard::near" ? [lindex $test 1] : 0}]
     for {set i 0} {$i < $n} {incr i} {
         set a [lindex $order $i]
         for {set j [expr {$i + 1}]} {$j < $n} {incr j} {
@@ -177,6 +181,11 @@ proc guard::root {parent i} {
         set i [lindex $parent $i]
     }
     return $i
+}
+
+# connected shapes of some layers, each a list of disjoint rects
+proc guard::shapes {layers names} {
+    return [guard::groups [guard::merge [guard::rects_of $layers $names]] guard::touch]
 }
 
 proc guard::bbox {boxes} {
@@ -309,12 +318,7 @@ proc guard::signal {net} {
 
 # transistors and MIM units of a Magic extraction
 proc guard::read_ext {path} {
-    if {![file readable $path]} {
-        return -code error "no extraction $path"
-    }
-    set in [open $path]
-    set lines [split [read $in] \n]
-    close $in
+    set lines [guard::read_lines $path extraction]
     if {![string match "timestamp *" [lindex $lines 0]] || [lsearch -glob $lines "tech *"] < 0} {
         return -code error "$path is not a Magic extraction"
     }
@@ -346,14 +350,8 @@ proc guard::read_ext {path} {
 
 # MIM units and signal-bulk transistors of a SPICE netlist, flattened from its top cell
 proc guard::read_spice {path top} {
-    if {![file readable $path]} {
-        return -code error "no netlist $path"
-    }
-    set in [open $path]
-    set text [read $in]
-    close $in
     set cards {}
-    foreach line [split $text \n] {
+    foreach line [guard::read_lines $path netlist] {
         set line [string trim $line]
         if {$line eq "" || [string index $line 0] eq "*"} {
             continue
@@ -387,9 +385,9 @@ proc guard::read_spice {path top} {
             }
             set name ""
         } elseif {$name ne "" && [string index $word 0] ne "."} {
-            dict with subckts $name {
-                lappend cards $card
-            }
+            set body [dict get $subckts $name cards]
+            lappend body $card
+            dict set subckts $name cards $body
         }
     }
     if {$name ne ""} {
@@ -451,19 +449,19 @@ proc guard::judge {layers fets mims counts} {
     set findings {}
 
     # mim units and arrays
-    set units [guard::groups [guard::merge [guard::rects_of $layers $capm]] guard::touch]
+    set units [guard::shapes $layers $capm]
     set nunits [llength $units]
     if {$nunits != $mims || $mims != [dict get $counts mim]} {
         lappend findings "$nunits MIM units drawn, $mims in the extraction, [dict get $counts mim] in the netlist"
     }
     set objects {}
-    foreach array [guard::groups [lmap u $units {guard::bbox $u}] [list guard::near $cluster_gap]] {
+    foreach array [guard::groups [lmap u $units {guard::bbox $u}] [list guard::near $cluster_gap] $cluster_gap] {
         lappend objects [list array [guard::bbox $array] "MIM array of [llength $array] units"]
     }
 
     # wells of signal-bulk transistors
-    set nwells [lmap g [guard::groups [guard::merge [guard::rects_of $layers nwell]] guard::touch] {guard::bbox_of $g}]
-    set dwells [lmap g [guard::groups [guard::merge [guard::rects_of $layers dnwell]] guard::touch] {guard::bbox_of $g}]
+    set nwells [lmap g [guard::shapes $layers nwell] {guard::bbox_of $g}]
+    set dwells [lmap g [guard::shapes $layers dnwell] {guard::bbox_of $g}]
     set signal 0
     set wells {}
     foreach fet $fets {
@@ -490,7 +488,7 @@ proc guard::judge {layers fets mims counts} {
     # closed tap rings
     set holes {}
     foreach tap [list $ptap $ntap] {
-        foreach shape [guard::groups [guard::merge [guard::rects_of $layers $tap]] guard::touch] {
+        foreach shape [guard::shapes $layers $tap] {
             lappend holes {*}[guard::holes $shape]
         }
     }

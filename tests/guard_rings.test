@@ -154,10 +154,10 @@ test shapes-holes-open {a ring cut on one side has none} {
 } {}
 
 test shapes-near-order {boxes 600 apart group alike in either order, 601 apart do not} {
-    list [llength [guard::groups {{0 0 100 100} {700 0 800 100}} {guard::near 600}]] \
-        [llength [guard::groups {{700 0 800 100} {0 0 100 100}} {guard::near 600}]] \
-        [llength [guard::groups {{0 0 100 100} {701 0 800 100}} {guard::near 600}]] \
-        [llength [guard::groups {{701 0 800 100} {0 0 100 100}} {guard::near 600}]]
+    list [llength [guard::groups {{0 0 100 100} {700 0 800 100}} {guard::near 600} 600]] \
+        [llength [guard::groups {{700 0 800 100} {0 0 100 100}} {guard::near 600} 600]] \
+        [llength [guard::groups {{0 0 100 100} {701 0 800 100}} {guard::near 600} 600]] \
+        [llength [guard::groups {{701 0 800 100} {0 0 100 100}} {guard::near 600} 600]]
 } {1 1 2 2}
 
 proc nested {first second} {

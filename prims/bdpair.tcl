@@ -209,7 +209,7 @@ proc prim::draw_bdpair {p} {
         prim::stack $jx [expr {$ly + 0.2}] 2 3
     }
 
-    # input lines from the R_MOS A ends to the drops, right of the array
+    # input lines from the R_MOS A ends to the drops, right of the R_MOS row
     set groups [expr {2 * $inputs}]
     set probe [prim::mim_plan 1 $groups 1 $inputs]
     set array_w [expr {[lindex $probe 0] * ($side + 1.5) - 1.5}]

@@ -1,9 +1,7 @@
 # magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc prims/build.tcl
 set here [file dirname [file normalize [info script]]]
 foreach file {lib draw guardring mimarray rmos bdpair mirror sweep} {
-    if {[file exists [file join $here $file.tcl]]} {
-        source [file join $here $file.tcl]
-    }
+    source [file join $here $file.tcl]
 }
 
 proc prim::write_spice {path name ports body} {

@@ -7,11 +7,11 @@ JOBS ?= $(shell nproc)
 RING_LAYOUTS = $(wildcard build/prims/*.gds)
 
 .PHONY: all layout prims test unit check-ring-lvs check-rings ring-verdicts signoff signoff-all clean \
-	sizing topology check-design
+	sizing topology check-design netlists
 
 all: layout signoff
 
-layout: prims
+layout: prims netlists
 
 prims: build/prims/.built
 
@@ -48,11 +48,16 @@ build/run/guard_rings/%.out: build/prims/%.gds
 	@mkdir -p $(@D)
 	@RING_GDS=$< RING_WORK=$(@D)/$* $(MAGIC) rules/guard_rings.tcl > $(@D)/$*.log 2>&1; echo "status $$?" > $@
 
+netlists: build/xschem/midda.spice
+
+build/xschem/%.spice: xschem/%.sch xschem/netlist.tcl xschem/xschemrc $(wildcard xschem/*.sym) build/prims/.built
+	tclsh xschem/netlist.tcl $< build/prims $@
+
 unit:
 	cd tests && tclsh all.tcl
 
 # design predictions and the topology study, both committed
-sizing:
+sizing: netlists
 	rm -rf build/run/sizing
 	tclsh design/sizing.tcl design/predictions.csv build/run/sizing $(JOBS)
 
@@ -61,7 +66,7 @@ topology:
 	tclsh design/topology.tcl design/topology.csv build/run/topology
 
 # the committed files must be what their generators write today
-check-design:
+check-design: netlists
 	@rm -rf build/run/check_design && mkdir -p build/run/check_design
 	@tclsh design/sizing.tcl build/run/check_design/predictions.csv build/run/check_design/sizing $(JOBS) > build/run/check_design/sizing.out 2>&1 \
 	    || { cat build/run/check_design/sizing.out; exit 1; }

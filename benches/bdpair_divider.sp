@@ -14,21 +14,96 @@ Eia3 ia3 0 vcm 0 1
 Eib1 ib1 0 vcm 0 1
 Eib2 ib2 0 vcm 0 1
 Eib3 ib3 0 vcm 0 1
-.options gmin=1e-15
+
+* currents are resolved to 1 fA because the bulk nodes hang on teraohms, and
+* gear integration is used because trapezoidal steps ring on them at -20 C
+.options gmin=1e-15 abstol=1e-15 reltol=1e-4 itl1=5000 itl2=5000 method=gear
+
 .control
+* the transient fallback of ngspice leaves a state that is no operating
+* point, so it is switched off and a failed analysis ends the run in error
+optran 1 1 1 0 10u 0
+
+* in-band gain
 op
-let bulk_mv = (v(ba) - v(vcm)) * 1000
-let base = v(ba)
-set base = "$&base"
-let stepped = v(vcm) + 0.01
-set stepped = "$&stepped"
-echo "bulk_mv = $&bulk_mv"
+if $sim_status ne 0
+  echo "Error: divider: no operating point"
+  quit 1
+end
+let x = v(vcm)
+set vcm = "$&x"
+let x = v(vcm) + 0.01
+set stepped = "$&x"
 ac lin 1 100 100
+if $sim_status ne 0
+  echo "Error: divider: ac analysis failed"
+  quit 1
+end
 let beta_ac = mag(v(ba))
 echo "beta_ac = $&beta_ac"
-alter via1 dc = $stepped
-op
-let beta_dc = (v(ba) - $base) / 0.01
-echo "beta_dc = $&beta_dc"
+
+* DC figures at two gmin settings, each at the operating point and at the end
+* of a transient from it whose last quarter drifts by less than 0.1 mV; a
+* transient still drifting after 6400 s prints values that fail every row
+foreach conductance 1e-15 1e-18
+  option gmin=$conductance
+  foreach side 0 1
+    if $side eq 0
+      set input = $vcm
+    else
+      set input = $stepped
+    end
+    alter via1 dc = $input
+    op
+    if $sim_status ne 0
+      echo "Error: divider: no operating point at gmin $conductance, input $input V"
+      quit 1
+    end
+    let x = v(ba) - v(vcm)
+    set op$side = "$&x"
+    set settled = 0
+    foreach span 400 1600 6400
+      if $settled eq 0
+        let x = $span / 100
+        set tstep = "$&x"
+        tran $tstep $span 0 $tstep
+        if $sim_status ne 0
+          echo "Error: divider: transient failed at gmin $conductance, input $input V"
+          quit 1
+        end
+
+        * points before the last quarter masked out of the extremes
+        let late = time ge ($span * 0.75)
+        let x = vecmax(v(ba) * late - (1 - late)) - vecmin(v(ba) * late + (1 - late))
+        set drift = "$&x"
+        let x = v(ba)[length(v(ba)) - 1] - v(vcm)[length(v(ba)) - 1]
+        set tran$side = "$&x"
+        if $drift lt 1e-4
+          set settled = 1
+        end
+      end
+    end
+    set settled$side = $settled
+    if $settled eq 0
+      echo "divider: v(ba) still drifts by $drift V over the last quarter of 6400 s at gmin $conductance, input $input V"
+    end
+  end
+
+  let x = $op0 * 1000
+  echo "bulk_mv = $&x"
+  let x = ($op1 - $op0) / 0.01
+  echo "beta_dc = $&x"
+  if $settled0 eq 1 and $settled1 eq 1
+    let x = $tran0 * 1000
+    echo "bulk_mv = $&x"
+    let x = ($tran1 - $tran0) / 0.01
+    echo "beta_dc = $&x"
+  else
+    echo "bulk_mv = 1e6"
+    echo "bulk_mv = -1e6"
+    echo "beta_dc = 1e6"
+    echo "beta_dc = -1e6"
+  end
+end
 .endc
 .end

@@ -14,12 +14,25 @@ Eia3 ia3 0 vcm 0 1
 Eib1 ib1 0 vcm 0 1
 Eib2 ib2 0 vcm 0 1
 Eib3 ib3 0 vcm 0 1
-.options gmin=1e-15
+
+* the same solver settings as the divider bench
+.options gmin=1e-15 abstol=1e-15 reltol=1e-4 itl1=5000 itl2=5000 method=gear
+
 .control
+* no transient fallback for the operating point
+optran 1 1 1 0 10u 0
 op
+if $sim_status ne 0
+  echo "Error: settling: no operating point"
+  quit 1
+end
 let base = v(ba)
 set base = "$&base"
-tran 100u 40m
+tran 100u 40m 0 100u
+if $sim_status ne 0
+  echo "Error: settling: transient failed"
+  quit 1
+end
 let gain_40ms = (v(ba)[length(v(ba)) - 1] - $base) / 0.01
 echo "gain_40ms = $&gain_40ms"
 .endc

@@ -2,6 +2,13 @@ namespace eval sizing {
     variable boltzmann_ev 8.617333262e-5
     variable diffusion 0.4
     variable models {p sky130_fd_pr__pfet_01v8_lvt n sky130_fd_pr__nfet_01v8_lvt}
+    variable kinds {sky130_fd_pr__pfet_01v8_lvt p sky130_fd_pr__nfet_01v8_lvt n sky130_fd_pr__cap_mim_m3_1 mim}
+    variable dda_roles {m1a m2a m3 m5 m7 m9 m12 m13 m15 m16}
+    variable cc_factor 2.0
+    variable fast_margin 1.5
+    variable solver {
+        .options gmin=1e-15 abstol=1e-15 reltol=1e-4 vntol=1e-5 itl1=20000 itl2=20000
+    }
     variable search_limit 8
     variable f0_tolerance 1e-4
 }
@@ -37,23 +44,53 @@ proc sizing::beta {caps i} {
     return [expr {[lindex $caps $i] / $sum}]
 }
 
-# equations 5 and 6: negative over positive conductance of the lower and
-# upper PPF pair
-proc sizing::ppf_lower {gm9 gm5 gds2 gds3 gds7} {
-    return [expr {$gm9 / ($gm5 + $gds2 + $gds3 + $gds7)}]
+# equations 5 and 6 with the conductances at the node where each
+# cross-coupled pair acts: da for M9 and M10, ka for M7 and M8
+proc sizing::ppf_lower {gm9 gm5 gds5 gds1 gds9} {
+    return [expr {$gm9 / ($gm5 + $gds5 + $gds1 + $gds9)}]
 }
 
-proc sizing::ppf_upper {gm7 gm2 gds1 gds5 gds9} {
-    return [expr {$gm7 / ($gm2 + $gds1 + $gds5 + $gds9)}]
+proc sizing::ppf_upper {gm7 gm2 gds2 gds3 gds7} {
+    return [expr {$gm7 / ($gm2 + $gds2 + $gds3 + $gds7)}]
 }
 
-# equation 4: open-loop gain of the MI-DDA from one input
-proc sizing::dda_gain {beta gmb1 gds15 gds12 gm16 gds16 gds13 m1 m2} {
+proc sizing::ppf_check {m1 m2} {
     foreach {name m} [list m1 $m1 m2 $m2] {
         if {![string is double -strict $m] || $m < 0 || $m >= 1} {
             sizing::fail "$name of $m is outside 0 to 1: the PPF pair latches"
         }
     }
+}
+
+# first-stage transconductance of equation 4
+proc sizing::stage_gm {gmb1 m1 m2} {
+    sizing::ppf_check $m1 $m2
+    sizing::positive gmb1 $gmb1
+    return [expr {2.0 * $gmb1 / ((1.0 - $m1) * (1.0 - $m2))}]
+}
+
+# least Cc for about 60 degrees: second pole gm16/CL at twice the loop's
+# unity-gain frequency beta Gm1/Cc
+proc sizing::cc_min {beta gm1 load gm16} {
+    variable cc_factor
+    foreach {name v} [list beta $beta Gm1 $gm1 "load capacitance" $load gm16 $gm16] {
+        sizing::positive $name $v
+    }
+    return [expr {$cc_factor * $beta * $gm1 * $load / $gm16}]
+}
+
+# follower bandwidth at the fast bias over the Z loop's crossover
+# gm4/(2 pi C_Z)
+proc sizing::fast_ratio {f_fast gm4 c_z} {
+    foreach {name v} [list "follower bandwidth" $f_fast gm4 $gm4 C_Z $c_z] {
+        sizing::positive $name $v
+    }
+    return [expr {$f_fast * 2.0 * acos(-1) * $c_z / $gm4}]
+}
+
+# equation 4: open-loop gain of the MI-DDA from one input
+proc sizing::dda_gain {beta gmb1 gds15 gds12 gm16 gds16 gds13 m1 m2} {
+    sizing::ppf_check $m1 $m2
     foreach {name g} [list beta $beta gmb1 $gmb1 gds15 $gds15 gds12 $gds12 gm16 $gm16 gds16 $gds16 gds13 $gds13] {
         sizing::positive $name $g
     }
@@ -255,105 +292,227 @@ proc sizing::echo {name expression} {
     return [list "let $name = $expression" "echo \"fig $name = \$&$name\""]
 }
 
-proc sizing::nodes {role spec} {
-    if {[dict get $spec bias] eq "diode"} {
-        return [list g_$role g_$role]
+# SPICE cards with their continuation lines joined, comments dropped
+proc sizing::cards {text} {
+    set cards {}
+    foreach line [split $text \n] {
+        if {[string index $line 0] eq "+" && [llength $cards]} {
+            lset cards end "[lindex $cards end] [string range $line 1 end]"
+        } elseif {[string trim $line] ne "" && ![string match {[*]*} [string trim $line]]} {
+            lappend cards $line
+        }
     }
-    return [list d_$role g_$role]
+    return $cards
 }
 
-proc sizing::target {ref roles} {
-    lassign $ref kind other
-    switch -- $kind {
-        vcm { return vcm }
-        node { return [lindex [sizing::nodes dda_$other [dict get $roles dda_$other]] 0] }
-        gate { return g_dda_$other }
-    }
-    sizing::fail "unknown drain level '$ref'"
+# words of a card, with quoted and braced expressions as one word
+proc sizing::words {card} {
+    regsub -all {'[^']*'} $card {''} card
+    regsub -all {\{[^\}]*\}} $card {{}} card
+    return [regexp -all -inline {\S+} $card]
 }
 
-# MI-DDA devices, one bias network each
-proc sizing::dda_lines {dda divider} {
-    set lines {}
-    set roles {}
-    dict for {name spec} [dict get $dda devices] {
-        dict set roles dda_$name [dict merge {bulk source drain vcm} $spec]
-    }
-    dict for {role spec} $roles {
-        dict with spec {}
-        set rail [expr {$type eq "p" ? "vdd" : "0"}]
-        lassign [sizing::nodes $role $spec] dnode gnode
-        if {[lindex $bias 0] eq "gate"} {
-            set gnode g_dda_[lindex $bias 1]
-        }
-        set bnode [expr {$bulk eq "divider" ? "b_$role" : $rail}]
-        lappend lines {*}[sizing::device $role $dnode $gnode $rail $bnode $type $w $l $nf]
-        if {[lindex $bias 0] in {servo diode}} {
-            set i [dict get $dda $current]
-            lappend lines [expr {$type eq "p" ? "I$role $dnode 0 $i" : "I$role vdd $dnode $i"}]
-        }
-        switch -- [lindex $bias 0] {
-            servo {
-                lappend lines "E$role $gnode 0 $dnode [sizing::target $drain $roles] 1000"
-            }
-            diode {}
-            gate {
-                lappend lines "E$role t_$role 0 [sizing::target $drain $roles] 0 1" "V$role $dnode t_$role 0"
-            }
-            default { sizing::fail "unknown bias '$bias' of $role" }
-        }
-        if {$bulk eq "divider"} {
-            lappend lines {*}[sizing::divider_lines $divider b_$role]
+# subcircuits of a netlist: ports and element cards of each, by name
+proc sizing::subckts {text} {
+    set subckts {}
+    set name {}
+    foreach card [sizing::cards $text] {
+        set words [sizing::words $card]
+        set head [string tolower [lindex $words 0]]
+        if {$head eq ".subckt"} {
+            set name [string tolower [lindex $words 1]]
+            set ports [string tolower [lsearch -all -inline -not [lrange $words 2 end] *=*]]
+            dict set subckts $name [dict create ports $ports cards {}]
+        } elseif {$head eq ".ends"} {
+            set name {}
+        } elseif {$name ne "" && ![string match .* $head]} {
+            set cards [dict get $subckts $name cards]
+            lappend cards $words
+            dict set subckts $name cards $cards
         }
     }
-    return [list $lines $roles]
+    return $subckts
 }
 
-# n-input C_B divider on a bulk, input 1 driven, the rest held at VCM
-proc sizing::divider_lines {divider bulk} {
-    dict with divider {}
-    set lines {}
-    set n [llength $cb]
-    for {set k 1} {$k <= $n} {incr k} {
-        set c [lindex $cb [expr {$k - 1}]]
-        set side [format %.2f [expr {$cb_side * sqrt($c / [lindex $cb 0])}]]
-        if {$k == 1} {
-            lappend lines "Vdv1 dv1 0 dc {vdd/2} ac 1"
+# devices of a cell, flattened through the cells that the netlist defines.
+# An inner device is named instance.device, and its inner nets likewise.
+proc sizing::flatten {subckts cell {prefix ""} {map {}}} {
+    variable kinds
+    set devices {}
+    foreach words [dict get $subckts $cell cards] {
+        set name $prefix[string tolower [lindex $words 0]]
+        set nodes [string tolower [lsearch -all -inline -not [lrange $words 1 end] *=*]]
+        set model [lindex $nodes end]
+        set nets {}
+        foreach node [lrange $nodes 0 end-1] {
+            lappend nets [expr {[dict exists $map $node] ? [dict get $map $node] : "$prefix$node"}]
+        }
+        set spec [dict create nets $nets]
+        foreach word [lsearch -all -inline [lrange $words 1 end] *=*] {
+            regexp {^([^=]+)=(.*)$} $word - key value
+            dict set spec [string tolower $key] $value
+        }
+        if {[dict exists $kinds $model]} {
+            dict set spec type [dict get $kinds $model]
         } else {
-            lappend lines "Edv$k dv$k 0 vcm 0 1"
+            dict set spec type $model
         }
-        lappend lines "Xcb$k dv$k $bulk sky130_fd_pr__cap_mim_m3_1 w=$side l=$side"
-        set chain [list dv$k]
-        for {set j 1} {$j < 2 * [dict get $rmos stack]} {incr j} {
-            lappend chain r${k}n$j
-        }
-        lappend chain $bulk
-        for {set j 0} {$j < 2 * [dict get $rmos stack]} {incr j} {
-            set a [lindex $chain $j]
-            set b [lindex $chain $j+1]
-            set terminals [expr {$j % 2 ? "$a $b $b" : "$b $a $a"}]
-            lappend lines {*}[sizing::device r${k}_$j {*}$terminals $bulk \
-                [dict get $rmos type] [dict get $rmos w] [dict get $rmos l]]
+        dict set devices $name $spec
+        if {![dict exists $kinds $model] && [dict exists $subckts $model]} {
+            set ports [dict get $subckts $model ports]
+            if {[llength $ports] != [llength $nets]} {
+                sizing::fail "[string toupper $name] has [llength $nets] nodes, $model has [llength $ports] ports"
+            }
+            set inner {}
+            foreach port $ports net $nets {
+                dict set inner $port $net
+            }
+            set devices [dict merge $devices [sizing::flatten $subckts $model $name. $inner]]
         }
     }
+    return $devices
+}
+
+proc sizing::same {have want} {
+    if {[string is double -strict $have] && [string is double -strict $want]} {
+        return [expr {abs($have - $want) <= 1e-9 * max(abs($have), abs($want))}]
+    }
+    return [expr {$have eq $want}]
+}
+
+# the netlist must hold exactly the table's devices, and the pair's own
+# divider (R_MOS and C_B units) the divider of the table
+proc sizing::check_netlist {path dda divider} {
+    if {![file readable $path]} {
+        sizing::fail "no netlist $path (make netlists writes it)"
+    }
+    set in [open $path]
+    set subckts [sizing::subckts [read $in]]
+    close $in
+    set cell [dict get $dda cell]
+    if {![dict exists $subckts $cell]} {
+        sizing::fail "$path holds no .subckt $cell"
+    }
+    if {[dict get $subckts $cell ports] ne [dict get $dda ports]} {
+        sizing::fail "$cell has ports [dict get $subckts $cell ports], the table [dict get $dda ports]"
+    }
+    set found [sizing::flatten $subckts $cell]
+    set table [dict get $dda devices]
+
+    dict for {name want} $table {
+        set label [string toupper $name]
+        if {![dict exists $found $name]} {
+            sizing::fail "$path has no $label of the device table"
+        }
+        set have [dict merge {nf 1 m 1} [dict get $found $name]]
+        foreach key {type w l nf m nets} {
+            if {![dict exists $want $key]} {
+                continue
+            }
+            if {![dict exists $have $key]} {
+                sizing::fail "$label has no $key, the table [dict get $want $key]"
+            }
+            set ok [expr {$key eq "nets" ? [dict get $have $key] eq [dict get $want $key] : [sizing::same [dict get $have $key] [dict get $want $key]]}]
+            if {!$ok} {
+                sizing::fail "$label has $key [dict get $have $key], the table [dict get $want $key]"
+            }
+        }
+        if {[dict exists $have mult] && ![sizing::same [dict get $have mult] [dict get $have m]]} {
+            sizing::fail "$label has mult [dict get $have mult] but m [dict get $have m]"
+        }
+    }
+
+    set rmos [dict get $divider rmos]
+    set side [dict get $divider cb_side]
+    set count_rmos 0
+    set count_cb 0
+    dict for {name have} $found {
+        if {[dict exists $table $name]} {
+            continue
+        }
+        set owner [lindex [split $name .] 0]
+        set inside [expr {[string first . $name] > 0 && [dict exists $table $owner]}]
+        set type [dict get $have type]
+        if {$inside && $type eq [dict get $rmos type] && [dict exists $have w] && [dict exists $have l]
+            && [sizing::same [dict get $have w] [dict get $rmos w]] && [sizing::same [dict get $have l] [dict get $rmos l]]} {
+            incr count_rmos
+            continue
+        }
+        if {$inside && $type eq "mim" && [dict exists $have w] && [dict exists $have l]
+            && [sizing::same [dict get $have w] $side] && [sizing::same [dict get $have l] $side]} {
+            if {[llength [lsort -unique [dict get $have nets]]] > 1} {
+                incr count_cb
+            }
+            continue
+        }
+        sizing::fail "$path holds [string toupper $name] ($type), which the device table lacks"
+    }
+    set inputs [expr {2 * [llength [dict get $divider cb]]}]
+    set want_rmos [expr {$inputs * 2 * [dict get $rmos stack]}]
+    if {$count_rmos != $want_rmos || $count_cb != $inputs} {
+        sizing::fail "the pair holds $count_rmos R_MOS devices and $count_cb C_B units, the divider $want_rmos and $inputs"
+    }
+
+    set units 0
+    dict for {name want} $table {
+        if {[dict get $want role] eq "cc"} {
+            if {!([sizing::same [dict get $want w] $side] && [sizing::same [dict get $want l] $side])} {
+                sizing::fail "[string toupper $name] is not a C_B-sized unit"
+            }
+            incr units [dict get $want m]
+        }
+    }
+    set unit [lindex [dict get $divider cb] 0]
+    if {![sizing::same [expr {$units * $unit}] [dict get $dda cc]]} {
+        sizing::fail "Cc of [dict get $dda cc] F is not its $units units of $unit F"
+    }
+    return [dict size $table]
+}
+
+# sum of one figure over the table's instances of a role, m included
+proc sizing::role_parameter {dda role key} {
+    variable models
+    set terms {}
+    dict for {name spec} [dict get $dda devices] {
+        if {[dict get $spec role] eq $role} {
+            lappend terms "@m.xdut.$name.m[dict get $models [dict get $spec type]]\[$key\]"
+        }
+    }
+    if {![llength $terms]} {
+        sizing::fail "the device table has no $role"
+    }
+    return [join $terms " + "]
+}
+
+# MI-DDA in unity gain: every Y input at VCM, IBIAS from its own supply
+proc sizing::dda_lines {dda netlist} {
+    return [list ".include $netlist" "Vddd vddd 0 {vdd}" \
+        "Vyp1 yp1 0 dc {vdd/2} ac 1" "Vyp2 yp2 vcm 0" "Vyn1 yn1 vcm 0" "Vyn2 yn2 vcm 0" \
+        "Ibias vddd ibias [dict get $dda ibias]" "Cload w 0 [dict get $dda load]" \
+        "Xdut vddd 0 vcm yp1 yp2 yn1 yn2 w ibias [dict get $dda cell]"]
+}
+
+# MO-TA input stage with a replica for the gate bias
+proc sizing::ta_stage {ta iset {tag ""}} {
+    dict with ta {}
+    set lines [list "Vts$tag ts$tag 0 {vdd-$headroom}" "Itr$tag vb$tag 0 $iset"]
+    dict with input {
+        lappend lines {*}[sizing::device tr$tag vb$tag vb$tag ts$tag vcm $type $w $l $nf]
+        lappend lines {*}[sizing::device ta1$tag d1$tag vb$tag s1$tag inp$tag $type $w $l $nf]
+        lappend lines {*}[sizing::device ta2$tag d2$tag vb$tag s2$tag inm$tag $type $w $l $nf]
+    }
+    dict with degeneration {
+        lappend lines {*}[sizing::device td1$tag s1$tag vb$tag s2$tag inp$tag $type $w $l $nf]
+        lappend lines {*}[sizing::device td2$tag s2$tag vb$tag s1$tag inm$tag $type $w $l $nf]
+    }
+    lappend lines "It1$tag vdd s1$tag $iset" "It2$tag vdd s2$tag $iset" \
+        "Vtd1$tag d1$tag vcm 0" "Vtd2$tag d2$tag vcm 0" "Vinp$tag inp$tag vcm 0 ac 1" "Vinm$tag inm$tag vcm 0"
     return $lines
 }
 
-# MO-TA input stage with a replica for the gate bias, and the output pair
+# MO-TA input stage and the output pair
 proc sizing::ta_lines {ta iset} {
-    dict with ta {}
-    set lines [list "Vts ts 0 {vdd-$headroom}" "Itr vb 0 $iset"]
-    dict with input {
-        lappend lines {*}[sizing::device tr vb vb ts vcm $type $w $l $nf]
-        lappend lines {*}[sizing::device ta1 d1 vb s1 inp $type $w $l $nf]
-        lappend lines {*}[sizing::device ta2 d2 vb s2 inm $type $w $l $nf]
-    }
-    dict with degeneration {
-        lappend lines {*}[sizing::device td1 s1 vb s2 inp $type $w $l $nf]
-        lappend lines {*}[sizing::device td2 s2 vb s1 inm $type $w $l $nf]
-    }
-    lappend lines "It1 vdd s1 $iset" "It2 vdd s2 $iset" \
-        "Vtd1 d1 vcm 0" "Vtd2 d2 vcm 0" "Vinp inp vcm 0 ac 1" "Vinm inm vcm 0"
+    set lines [sizing::ta_stage $ta $iset]
     foreach side {n p} {
         set spec [dict get $ta out_$side]
         set type [dict get $spec type]
@@ -381,23 +540,24 @@ proc sizing::ta_k {ta} {
 }
 
 # deck of one corner and supply
-proc sizing::deck {design corner vdd iset pdk} {
+proc sizing::deck {design corner vdd iset pdk netlist} {
+    variable dda_roles
     set name [dict get $corner name]
     set process [dict get $corner process]
     set temp [dict get $corner temp]
-    lassign [sizing::dda_lines [dict get $design dda] [dict get $design divider]] dda roles
+    set dda [dict get $design dda]
     set lines [list "sizing operating points at $name, $vdd V, $temp C" \
         ".lib $pdk/sky130A/libs.tech/combined/sky130.lib.spice $process" \
         ".temp $temp" ".param vdd=$vdd" "Vdd vdd 0 {vdd}" "Vcm vcm 0 {vdd/2}"]
-    lappend lines {*}$dda {*}[sizing::ta_lines [dict get $design ta] $iset]
-    lappend lines ".options gmin=1e-15 abstol=1e-16 reltol=1e-5 itl1=1000 itl2=1000" ".control"
+    lappend lines {*}[sizing::dda_lines $dda $netlist]
+    lappend lines {*}[sizing::ta_lines [dict get $design ta] $iset]
+    lappend lines {*}[sizing::ta_stage [dict get $design ta] [expr {$iset * sqrt(10)}] f]
+    lappend lines {*}[sizing::solver_lines]
 
     set devices {}
-    dict for {role spec} $roles {
-        set type [dict get $spec type]
-        set nf [dict get $spec nf]
+    foreach role $dda_roles {
         foreach key {gm gmbs gds id} {
-            lappend devices {*}[sizing::echo ${role}_$key "abs([sizing::parameter $role $type $nf $key])"]
+            lappend devices {*}[sizing::echo ${role}_$key "abs([sizing::role_parameter $dda $role $key])"]
         }
     }
     dict with design ta input {
@@ -405,40 +565,58 @@ proc sizing::deck {design corner vdd iset pdk} {
             lappend devices {*}[sizing::echo ta_$key "abs([sizing::parameter ta1 $type $nf $key])"]
         }
     }
-    set bulk b_dda_m1
+    lappend devices {*}[sizing::echo supply_na "-1e9 * i(vddd)"] \
+        {*}[sizing::echo w_mv "(v(w) - v(vcm)) * 1000"]
     set level [expr {$vdd / 2.0}]
     set step 0.01
     foreach {suffix gmin} {"" 1e-15 _alt 1e-18} {
-        lappend lines "option gmin=$gmin" "alter vdv1 dc = $level" "op"
+        lappend lines "option gmin=$gmin" "alter vyp1 dc = $level" "op"
         if {$suffix eq ""} {
             lappend lines {*}$devices
         }
-        lappend lines {*}[sizing::echo bulk_mv$suffix "(v($bulk) - v(vcm)) * 1000"] \
-            "let bulk0 = v($bulk)" {set bulk0 = "$&bulk0"} "let input0 = i(vdv1)" {set input0 = "$&input0"} \
-            "alter vdv1 dc = [expr {$level + $step}]" "op" \
-            {*}[sizing::echo beta_dc$suffix "(v($bulk) - \$bulk0) / $step"] \
-            {*}[sizing::echo g_div$suffix "-(i(vdv1) - \$input0) / $step"]
+        lappend lines {*}[sizing::echo bulk_mv$suffix "(v(xdut.bulk_p) - v(vcm)) * 1000"] \
+            {*}[sizing::echo bulk_n_mv$suffix "(v(xdut.bulk_n) - v(vcm)) * 1000"] \
+            "let bulk0 = v(xdut.bulk_p)" {set bulk0 = "$&bulk0"} "let input0 = i(vyp1)" {set input0 = "$&input0"} \
+            "alter vyp1 dc = [expr {$level + $step}]" "op" \
+            {*}[sizing::echo beta_dc$suffix "(v(xdut.bulk_p) - \$bulk0) / $step"] \
+            {*}[sizing::echo g_div$suffix "-(i(vyp1) - \$input0) / $step"]
     }
-    lappend lines "option gmin=1e-15" "alter vdv1 dc = $level" \
+    lappend lines "option gmin=1e-15" "alter vyp1 dc = $level" \
         "ac lin 1 [dict get $design f0] [dict get $design f0]" \
-        {*}[sizing::echo beta_f0 "mag(v($bulk))"] \
-        {*}[sizing::echo c_div "mag(imag(i(vdv1))) / (2 * pi * [dict get $design f0])"] \
+        {*}[sizing::echo beta_f0 "mag(v(xdut.bulk_p))"] \
+        {*}[sizing::echo c_div "mag(imag(i(vyp1))) / (2 * pi * [dict get $design f0])"] \
+        {*}[sizing::echo loop_f0 "mag(v(xdut.bulk_n) / (v(xdut.bulk_p) - v(xdut.bulk_n)))"] \
+        "ac lin 1 1e-5 1e-5" \
+        {*}[sizing::echo loop_dc "mag(v(xdut.bulk_n) / (v(xdut.bulk_p) - v(xdut.bulk_n)))"] \
         "ac lin 1 1 1" \
         {*}[sizing::echo gm_ta "abs(real(i(vtd1) - i(vtd2)))"] \
+        {*}[sizing::echo gm_ta_fast "abs(real(i(vtd1f) - i(vtd2f)))"] \
         {*}[sizing::echo gout_n "mag(i(von))"] \
         {*}[sizing::echo gout_p "mag(i(vop))"] \
+        "ac dec 20 10 1e6" "meas ac follow when vdb(w)=-3" {*}[sizing::echo follow_hz follow] \
+        "alter ibias dc = [dict get $dda ibias_fast]" "op" \
+        "ac dec 20 10 1e6" "meas ac follow_f when vdb(w)=-3" {*}[sizing::echo follow_fast follow_f] \
         ".endc" ".end"
-    return [list [join $lines \n] [dict keys $roles]]
+    return [join $lines \n]
 }
 
-proc sizing::figure_names {roles} {
+# solver settings of every deck. optran without its transient keeps a
+# failed operating point failed instead of taking the end of a transient.
+proc sizing::solver_lines {} {
+    variable solver
+    return [list [string trim $solver] ".control" "optran 1 1 1 0 0 0"]
+}
+
+proc sizing::figure_names {} {
+    variable dda_roles
     set names {}
-    foreach role [concat $roles ta] {
+    foreach role [concat $dda_roles ta] {
         foreach key {gm gmbs gds id} {
             lappend names ${role}_$key
         }
     }
-    return [concat $names {bulk_mv beta_dc g_div bulk_mv_alt beta_dc_alt g_div_alt beta_f0 c_div gm_ta gout_n gout_p}]
+    return [concat $names {supply_na w_mv bulk_mv bulk_n_mv beta_dc g_div bulk_mv_alt bulk_n_mv_alt beta_dc_alt g_div_alt
+        beta_f0 c_div loop_f0 loop_dc gm_ta gm_ta_fast gout_n gout_p follow_hz follow_fast}]
 }
 
 # figures printed by a run; every name once, every value a finite number
@@ -481,10 +659,9 @@ proc sizing::folder {dir text {init {set ngbehavior=hsa}}} {
     close $out
 }
 
-proc sizing::prepare {design corner vdd iset dir pdk} {
-    lassign [sizing::deck $design $corner $vdd $iset $pdk] text roles
-    sizing::folder $dir $text
-    return [list $dir [sizing::figure_names $roles]]
+proc sizing::prepare {design corner vdd iset dir pdk netlist} {
+    sizing::folder $dir [sizing::deck $design $corner $vdd $iset $pdk $netlist]
+    return [list $dir [sizing::figure_names]]
 }
 
 # runs of prepared folders, at most jobs at once, one ngspice thread each
@@ -508,7 +685,8 @@ proc sizing::run {runs jobs} {
             puts -nonewline $out $log
             close $out
             if {$status} {
-                lappend failed "ngspice failed in $dir: $message"
+                set reason [lindex [regexp -inline -line {^Error:.*$} $log] 0]
+                lappend failed "ngspice failed in $dir: [expr {$reason ne "" ? $reason : $message}]"
             } elseif {[catch {sizing::figures $log $names} figures]} {
                 lappend failed "$dir: $figures"
             } else {
@@ -522,26 +700,29 @@ proc sizing::run {runs jobs} {
     return $results
 }
 
-# per-device and per-DDTA figures of one run
+# MI-DDA and MO-TA figures of one run
 proc sizing::ddta {figures temp} {
+    variable dda_roles
     set f $figures
-    foreach role {m1 m2 m3 m5 m7 m9 m12 m13 m15 m16} {
+    foreach role $dda_roles {
         foreach key {gm gmbs gds id} {
-            set $role$key [dict get $f dda_${role}_$key]
+            set $role$key [dict get $f ${role}_$key]
         }
     }
-    set m1 [sizing::ppf_lower $m9gm $m5gm $m2gds $m3gds $m7gds]
-    set m2 [sizing::ppf_upper $m7gm $m2gm $m1gds $m5gds $m9gds]
-    set avo_f0 [sizing::dda_gain [dict get $f beta_f0] $m1gmbs $m15gds $m12gds $m16gm $m16gds $m13gds $m1 $m2]
+    set m1 [sizing::ppf_lower $m9gm $m5gm $m5gds $m1agds $m9gds]
+    set m2 [sizing::ppf_upper $m7gm $m2agm $m2agds $m3gds $m7gds]
+    set gm_stage [sizing::stage_gm $m1agmbs $m1 $m2]
+    set avo_f0 [sizing::dda_gain [dict get $f beta_f0] $m1agmbs $m15gds $m12gds $m16gm $m16gds $m13gds $m1 $m2]
 
     # DC figures of the bulk at the worse of two solver settings
     set beta_dc [expr {min([dict get $f beta_dc], [dict get $f beta_dc_alt])}]
     set g_div [expr {max([dict get $f g_div], [dict get $f g_div_alt])}]
-    set avo_dc [sizing::dda_gain $beta_dc $m1gmbs $m15gds $m12gds $m16gm $m16gds $m13gds $m1 $m2]
+    set avo_dc [sizing::dda_gain $beta_dc $m1agmbs $m15gds $m12gds $m16gm $m16gds $m13gds $m1 $m2]
     set eta [expr {[dict get $f ta_gmbs] / [dict get $f ta_gm]}]
     set n [expr {[dict get $f ta_id] / ([dict get $f ta_gm] * [sizing::thermal_voltage $temp])}]
-    return [dict create m1 $m1 m2 $m2 avo_f0 $avo_f0 avo_dc $avo_dc eta $eta n $n \
-        gm [dict get $f gm_ta] gout [expr {[dict get $f gout_n] + [dict get $f gout_p]}] \
+    return [dict create m1 $m1 m2 $m2 gm_stage $gm_stage gm16 $m16gm avo_f0 $avo_f0 avo_dc $avo_dc \
+        eta $eta n $n gm [dict get $f gm_ta] gm_fast [dict get $f gm_ta_fast] \
+        gout [expr {[dict get $f gout_n] + [dict get $f gout_p]}] \
         g_div [sizing::positive "divider load" $g_div] c_div [dict get $f c_div] \
         beta_dc $beta_dc beta_f0 [dict get $f beta_f0]]
 }
@@ -587,7 +768,9 @@ proc sizing::row {corner vdd iset p ddta} {
         m1 [dict get $ddta m1] m2 [dict get $ddta m2] \
         beta_f0 [dict get $ddta beta_f0] beta_dc [dict get $ddta beta_dc] \
         gm_eq8_ns [expr {1e9 * [dict get $ddta gm_eq8]}] bulk_mv [dict get $ddta bulk_mv] \
-        bulk_mv_alt [dict get $ddta bulk_mv_alt]]
+        bulk_mv_alt [dict get $ddta bulk_mv_alt] loop_f0_db [expr {20.0 * log10([dict get $ddta loop_f0])}] \
+        loop_dc_db [expr {20.0 * log10([dict get $ddta loop_dc])}] \
+        cc_min_pf [expr {1e12 * [dict get $ddta cc_min]}] fast_ratio [dict get $ddta fast_ratio]]
 }
 
 proc sizing::columns {} {
@@ -595,7 +778,7 @@ proc sizing::columns {} {
         corner %s vdd %.2f temp %g iset_na %.4f gm1_ns %.3f gm2_ns %.3f gm3_ns %.3f gm4_ns %.3f
         gx_ns %.4f gy_ns %.4f c1_pf %.3f c2_pf %.3f f0_hz %.2f q %.4f lp_dc_gain_db %.3f
         avo_db %.2f avo_dc_db %.2f m1 %.3f m2 %.3f beta_f0 %.4f beta_dc %.4f gm_eq8_ns %.3f
-        bulk_mv %.1f bulk_mv_alt %.1f
+        bulk_mv %.1f bulk_mv_alt %.1f loop_f0_db %.2f loop_dc_db %.2f cc_min_pf %.3f fast_ratio %.3f
     }
 }
 
@@ -614,20 +797,27 @@ proc sizing::csv {rows} {
 
 proc sizing::measure {design corner iset f} {
     set ddta [sizing::ddta $f [dict get $corner temp]]
-    dict set ddta bulk_mv [dict get $f bulk_mv]
-    dict set ddta bulk_mv_alt [dict get $f bulk_mv_alt]
+    foreach key {bulk_mv bulk_mv_alt bulk_n_mv bulk_n_mv_alt supply_na w_mv loop_f0 loop_dc} {
+        dict set ddta $key [dict get $f $key]
+    }
     set k [sizing::ta_k [dict get $design ta]]
     dict set ddta gm_eq8 [sizing::ta_gm [dict get $ddta eta] $k $iset [dict get $ddta n] [dict get $corner temp]]
+
+    # Cc rule at the capacitive beta, the fast bias at the measured one
+    set dda [dict get $design dda]
+    set beta [sizing::beta [dict get $design divider cb] 0]
+    dict set ddta cc_min [sizing::cc_min $beta [dict get $ddta gm_stage] [dict get $dda load] [dict get $ddta gm16]]
+    dict set ddta fast_ratio [sizing::fast_ratio [dict get $f follow_fast] [dict get $ddta gm_fast] [dict get $design c_z]]
     return $ddta
 }
 
 # ISET for the design f0 at tt and the nominal supply, with the trims
-proc sizing::search {design corner vdd dir pdk} {
+proc sizing::search {design corner vdd dir pdk netlist} {
     variable search_limit
     variable f0_tolerance
     set iset [dict get $design iset_start]
     for {set pass 1} {$pass <= $search_limit} {incr pass} {
-        set run [sizing::prepare $design $corner $vdd $iset [file join $dir search$pass] $pdk]
+        set run [sizing::prepare $design $corner $vdd $iset [file join $dir search$pass] $pdk $netlist]
         set ddta [sizing::measure $design $corner $iset [lindex [sizing::run [list $run] 1] 0]]
         lassign [sizing::trims $design $ddta] trim ratio
         set f0 [dict get [sizing::predict $design $ddta $trim $ratio] f0]
@@ -640,9 +830,51 @@ proc sizing::search {design corner vdd dir pdk} {
     sizing::fail "ISET search did not reach [dict get $design f0] Hz in $search_limit passes"
 }
 
+# Cc against its least value at every point
+proc sizing::check_cc {rows cc} {
+    foreach row $rows {
+        set least [expr {1e-12 * [dict get $row cc_min_pf]}]
+        if {$cc < $least} {
+            sizing::fail [format "Cc of %.3f pF is below the %.3f pF that about 60 degrees needs at %s %.2f V" \
+                [expr {$cc * 1e12}] [dict get $row cc_min_pf] [dict get $row corner] [dict get $row vdd]]
+        }
+    }
+}
+
+# the follower at the fast bias against the margin above the Z loop at
+# every point
+proc sizing::check_fast {rows dda} {
+    variable fast_margin
+    if {![llength $rows]} {
+        sizing::fail "no point to hold the fast bias to"
+    }
+    lassign [sizing::extremes $rows fast_ratio] worst_at worst
+    set fast [dict get $dda ibias_fast]
+    puts [format "sizing: ibias_fast %.4g nA (%.4g x IBIAS) puts the follower at %.3f x the Z loop's crossover at worst, at %s" \
+        [expr {$fast * 1e9}] [expr {$fast / [dict get $dda ibias]}] $worst $worst_at]
+    # a miss of the margin is a design figure, listed and not fatal
+    if {$worst < $fast_margin} {
+        puts [format "sizing: miss: the follower at ibias_fast is %.3f x the Z loop's crossover at %s, below %.2f" \
+            $worst $worst_at $fast_margin]
+    }
+    return $worst
+}
+
+proc sizing::report {row ddta} {
+    puts [format "sizing: %s %.2f V: m1 %.4f, m2 %.4f, A beta %.1f dB in band and %.1f dB at DC (simulated loop %.1f dB at f0, %.1f dB at DC),\
+        bulk_p %+.1f / %+.1f mV, bulk_n %+.1f / %+.1f mV, W %+.1f mV, supply %.1f nA, Cc at least %.3f pF, follower at the fast bias %.3f x the Z loop" \
+        [dict get $row corner] [dict get $row vdd] [dict get $ddta m1] [dict get $ddta m2] \
+        [dict get $row avo_db] [dict get $row avo_dc_db] [dict get $row loop_f0_db] [dict get $row loop_dc_db] \
+        [dict get $ddta bulk_mv] [dict get $ddta bulk_mv_alt] [dict get $ddta bulk_n_mv] [dict get $ddta bulk_n_mv_alt] \
+        [dict get $ddta w_mv] [dict get $ddta supply_na] [dict get $row cc_min_pf] [dict get $row fast_ratio]]
+}
+
 proc sizing::main {root out dir jobs} {
     set pdk [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
     source [file join $root design table.tcl]
+    set netlist [file join $root build xschem [dict get $design dda cell].spice]
+    set count [sizing::check_netlist $netlist [dict get $design dda] [dict get $design divider]]
+    puts "sizing: $netlist holds the $count devices of the table"
     lassign [sizing::corners [file join $root signoff biquad.limits.toml]] corners extra
     set nominal {}
     foreach corner $corners {
@@ -650,7 +882,7 @@ proc sizing::main {root out dir jobs} {
             set nominal $corner
         }
     }
-    lassign [sizing::search $design $nominal [dict get $nominal vdd] $dir $pdk] iset trim ratio
+    lassign [sizing::search $design $nominal [dict get $nominal vdd] $dir $pdk $netlist] iset trim ratio
     puts [format "sizing: ISET %.4f nA, gm1/gm3 %.4f, C2/C1 %.4f" [expr {$iset * 1e9}] $trim $ratio]
 
     set points {}
@@ -664,19 +896,23 @@ proc sizing::main {root out dir jobs} {
         }
         foreach vdd $supplies {
             lappend points $corner $vdd
-            lappend runs [sizing::prepare $design $corner $vdd $iset [file join $dir [dict get $corner name]_$vdd] $pdk]
+            lappend runs [sizing::prepare $design $corner $vdd $iset [file join $dir [dict get $corner name]_$vdd] $pdk $netlist]
         }
     }
     set rows {}
     foreach {corner vdd} $points f [sizing::run $runs $jobs] {
         set ddta [sizing::measure $design $corner $iset $f]
         set p [sizing::predict $design $ddta $trim $ratio]
-        lappend rows [sizing::row $corner $vdd $iset $p $ddta]
+        set row [sizing::row $corner $vdd $iset $p $ddta]
+        sizing::report $row $ddta
+        lappend rows $row
     }
-    foreach column {f0_hz q lp_dc_gain_db bulk_mv} {
+    foreach column {f0_hz q lp_dc_gain_db bulk_mv m1 m2 avo_db avo_dc_db cc_min_pf} {
         lassign [sizing::extremes $rows $column] low_at low high_at high
         puts [format "sizing: %s from %.4g (%s) to %.4g (%s)" $column $low $low_at $high $high_at]
     }
+    sizing::check_cc $rows [dict get $design dda cc]
+    sizing::check_fast $rows [dict get $design dda]
     set file [open $out w]
     puts -nonewline $file [sizing::csv $rows]
     close $file

@@ -3,6 +3,7 @@ set design {
     f0 200.0
     q 1.0
     c1 20e-12
+    c_z 0.67e-12
     iset_start 4.5e-9
 }
 
@@ -14,23 +15,47 @@ dict set design divider {
     rmos {type p w 0.42 l 4 stack 2}
 }
 
-# MI-DDA devices at the reference's sizes (Table 2), each biased on its
-# own: servo sets the gate for the current at the drain level, diode ties
-# gate to drain, gate names the device whose gate it shares
+# MI-DDA of xschem/midda.sch as build/xschem/midda.spice must hold it:
+# instance, kit device (p, n, mim) or cell, size, role and nets, d g s b
+# for a transistor. Fingers of the pair are named inside xpair.
 dict set design dda {
+    cell midda
+    ports {vdd vss vcm yp1 yp2 yn1 yn2 w ibias}
     ibias 5e-9
-    stage2 30e-9
+    ibias_fast 30e-9
+    cc 3e-12
+    load 10e-12
     devices {
-        m1  {type p w 16 l 3 nf 1 bias servo current ibias drain vcm bulk divider}
-        m2  {type p w 16 l 3 nf 1 bias diode current ibias}
-        m7  {type p w 8 l 3 nf 1 bias {gate m2} drain {node m2}}
-        m5  {type n w 8 l 3 nf 1 bias diode current ibias}
-        m9  {type n w 4 l 3 nf 1 bias {gate m5} drain {node m5}}
-        m3  {type n w 8 l 3 nf 1 bias servo current ibias drain vcm}
-        m16 {type p w 16 l 3 nf 6 bias servo current stage2 drain vcm}
-        m15 {type p w 16 l 3 nf 1 bias servo current ibias drain {gate m16}}
-        m12 {type n w 8 l 3 nf 1 bias {gate m5} drain {gate m16}}
-        m13 {type n w 8 l 3 nf 6 bias servo current stage2 drain vcm}
+        xpair      {type bdpair_p_n3_d4x6 role pair nets {da kb ka vdd db ka kb vdd yn1 yn2 w yp1 yp2 vcm bulk_n bulk_p vss}}
+        xpair.xma0 {type p w 4 l 6 nf 1 m 1 role m1a nets {da kb vdd bulk_n}}
+        xpair.xma1 {type p w 4 l 6 nf 1 m 1 role m1a nets {da kb vdd bulk_n}}
+        xpair.xma2 {type p w 4 l 6 nf 1 m 1 role m2a nets {ka ka vdd bulk_n}}
+        xpair.xma3 {type p w 4 l 6 nf 1 m 1 role m2a nets {ka ka vdd bulk_n}}
+        xpair.xmb0 {type p w 4 l 6 nf 1 m 1 role m1b nets {db ka vdd bulk_p}}
+        xpair.xmb1 {type p w 4 l 6 nf 1 m 1 role m1b nets {db ka vdd bulk_p}}
+        xpair.xmb2 {type p w 4 l 6 nf 1 m 1 role m2b nets {kb kb vdd bulk_p}}
+        xpair.xmb3 {type p w 4 l 6 nf 1 m 1 role m2b nets {kb kb vdd bulk_p}}
+        xm7        {type p w 4 l 6 nf 1 m 1 role m7 nets {ka kb vdd bulk_n}}
+        xm8        {type p w 4 l 6 nf 1 m 1 role m8 nets {kb ka vdd bulk_p}}
+        xm3        {type n w 16 l 8 nf 1 m 1 role m3 nets {ka ibias vss vss}}
+        xm4        {type n w 16 l 8 nf 1 m 1 role m4 nets {kb ibias vss vss}}
+        xm5        {type n w 4 l 3 nf 1 m 2 role m5 nets {da da vss vss}}
+        xm6        {type n w 4 l 3 nf 1 m 2 role m6 nets {db db vss vss}}
+        xm9        {type n w 4 l 3 nf 1 m 1 role m9 nets {da db vss vss}}
+        xm10       {type n w 4 l 3 nf 1 m 1 role m10 nets {db da vss vss}}
+        xm11       {type n w 4 l 3 nf 1 m 2 role m11 nets {n2 db vss vss}}
+        xm12       {type n w 4 l 3 nf 1 m 2 role m12 nets {n1 da vss vss}}
+        xm14       {type p w 16 l 8 nf 1 m 1 role m14 nets {n2 n2 vdd vdd}}
+        xm15       {type p w 16 l 8 nf 1 m 1 role m15 nets {n1 n2 vdd vdd}}
+        xm16       {type p w 16 l 3 nf 1 m 6 role m16 nets {w n1 vdd vdd}}
+        xm13       {type n w 16 l 8 nf 1 m 6 role m13 nets {w ibias vss vss}}
+        xmb        {type n w 16 l 8 nf 1 m 1 role mb nets {ibias ibias vss vss}}
+        xcc1       {type mim w 15.62 l 15.62 m 1 role cc nets {n1 w}}
+        xcc2       {type mim w 15.62 l 15.62 m 1 role cc nets {n1 w}}
+        xcc3       {type mim w 15.62 l 15.62 m 1 role cc nets {n1 w}}
+        xcc4       {type mim w 15.62 l 15.62 m 1 role cc nets {n1 w}}
+        xcc5       {type mim w 15.62 l 15.62 m 1 role cc nets {n1 w}}
+        xcc6       {type mim w 15.62 l 15.62 m 1 role cc nets {n1 w}}
     }
 }
 

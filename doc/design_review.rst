@@ -26,7 +26,7 @@ Findings of the plan's reviews
      - high
      - Outputs with L = 1 um measure 4.4 nS each, and X and Y carry two each, so the LP DC gain is -3.4 dB and Q 0.71. Even L = 8 um leaves -0.92 dB to -1.23 dB and Q near 0.85, and about 6 of 40 samples fall below 0.8 Q.
      - 0.5 nS at most per output with long self-cascode bottom devices, and the sizing script trims gm1/gm3 and C2/C1 against gX and gY.
-     - ``make sizing`` predicts 0.30 nS per output at tt, 0.35 nS at tt 85 C and 0.55 nS at tt 85 C and 0.45 V, with the trims 1.026 and 1.074 (``doc/sizing.rst``). The DDTA's output conductance row and the lp_dc_gain and mc_q rows are not built: ``tests:finding2_output_conductance``.
+     - ``make sizing`` predicts 0.30 nS per output at tt, 0.32 nS at tt 85 C and 0.52 nS at tt 85 C and 0.45 V, with the trims 1.025 and 1.074 (``doc/sizing.rst``). The DDTA's output conductance row and the lp_dc_gain and mc_q rows are not built: ``tests:finding2_output_conductance``.
    * - 3
      - A DC sweep cannot see m1 above 1.
      - high
@@ -44,7 +44,7 @@ Findings of the plan's reviews
      - medium
      - Self-cascode bottom devices sit in triode by design, at 11 mV (nfet) and 15 mV (pfet).
      - 4 UT applies only to devices that must saturate, and the op bench prints the slack of each stack.
-     - The op bench is not built: ``tests:finding5_headroom``.
+     - The op bench of ``signoff/ddta.toml`` prints the VDS over UT of each MI-DDA device that must saturate and holds the least to 4 UT (``saturation_slack``). On the schematic it reads 3.70 UT at tt 85 C (M15) and stands in ``signoff/pending``. The biquad's op bench is not built: ``tests:finding5_headroom``.
    * - 6
      - The guard-ring script passes an empty or nested layout.
      - medium
@@ -74,25 +74,25 @@ Findings of the plan's reviews
      - high
      - The extracted divider at ss reads +123 mV and a DC gain of 0.037 at gmin 1e-15, and -10 mV and 0.23 to 0.27 from other solver settings. tt -20 C spreads from -22 mV to +19 mV.
      - DC figures at those corners are a spread over two solver settings and two starting points, judged at the worst end.
-     - ``make sizing`` reads the bulk at two gmin settings, writes both levels and takes the worse divider gain and load (tests ``worse-beta-first``, ``worse-beta-second``, ``worse-load-both``). It runs no second starting point. The DC benches of the DDTA and biquad are not built: ``tests:finding10_dc_spread``.
+     - The ``divider`` bench of ``signoff/primitives.toml`` prints the bulk level and the DC gain at gmin 1e-15 and 1e-18, each from the operating point and from a transient that has settled to 0.1 mV over its last quarter, with abstol, reltol, the iteration limits, gear integration and TMAX set and ngspice's transient fallback off (known-answer and drift cases in ``tests/benches.test``). With these settings the extracted pair reads 122.9 mV to 123.9 mV and 0.0308 to 0.0382 at ss, and 18.7 mV to 20.3 mV and 0.173 to 0.233 at tt -20 C (``signoff sim signoff/primitives.toml divider settling``, 2026-12-25). The review's -22 mV at -20 C was not reproduced with these settings. It appeared in the probes only at reltol 1e-5, where the operating point does not converge and the transient's own starting point lands there, and an operating point started from -22 mV (a nodeset) at the bench's settings converges to +19.6 mV. Trapezoidal transients ring on the bulk by up to 0.7 mV at -20 C, so the bench integrates with gear. ``make sizing`` reads the bulk at two gmin settings and takes the worse divider gain and load (tests ``worse-beta-first``, ``worse-beta-second``, ``worse-load-both``), with no second starting point. The DC benches of ``signoff/ddta.toml`` print every DC figure at both settings and from both starting points at every corner, with ngspice's transient fallback off. The MI-DDA schematic then reads bulk levels of 151.1 mV to 152.9 mV at ss and 32.0 mV to 34.0 mV at tt -20 C, and DC tracking errors of 2.9 % to 100 % (a held step that never settled) and 4.6 % to 16.1 % (``signoff run signoff/ddta.toml``, 2026-12-25). The biquad's DC benches are not built: ``tests:finding10_dc_spread``.
    * - 11
      - 1/beta_dc multiplies the MI-DDA's offsets at DC, and nothing measured it.
      - high
      - At tt 85 C beta_dc is 0.086, so an 8 mV bulk-referred offset and a 9 % R_MOS mismatch put about 130 mV (1 sigma) on W, and VO2 runs out of the swing that the THD row needs.
      - The DDTA configuration holds the sigma of the W offset to 20 mV over 40 samples at tt and tt 85 C, and the biquad's Monte Carlo prints VO2's DC level.
-     - ``make sizing`` predicts beta_dc at every point (0.024 at ss to 0.30 at ff). The offset bench and the biquad's mc bench are not built: ``tests:finding11_w_offset``.
+     - The offset bench of ``signoff/ddta.toml`` reads the W offset over 40 samples at tt and tt 85 C: a sigma of 98.8 mV and 125.1 mV on the schematic, with 5 and 9 samples held at VSS (``signoff run signoff/ddta.toml``, 2026-12-25). The miss stands as ``ddta:spec:offset/schematic``, and the levers tried are tabled in ``doc/ddta.rst``. The biquad's mc bench is not built: ``tests:finding11_w_offset``.
    * - 12
      - The tracking rule ignored beta.
      - medium
      - 40 dB of open-loop gain gives 3.2 % tracking error at beta = 0.303, and at beta_dc = 0.086 DDTA1 alone costs 0.82 dB of LP DC gain.
      - Aβ of at least 99 in band and at DC, measured by the track bench, and the LP DC gain predicted with beta_dc.
-     - ``make sizing`` predicts Aβ from equation (4) at 52.2 dB to 63.0 dB in band and 40.3 dB to 59.5 dB at DC, and the LP DC gain with both. The track bench is not built: ``tests:finding12_tracking``.
+     - ``make sizing`` predicts Aβ from equation (4) and simulates the loop of the MI-DDA schematic: 45 dB to 66 dB at DC over the corners and both supplies, but only 20 dB to 22 dB at f0. The track bench of ``signoff/ddta.toml`` measures the tracking error at DC and at 10 Hz, and ``tests/ddta.test`` holds it to 1/(1 + A beta) from the printed gains. On the schematic the 10 Hz error is 0.33 % to 0.45 % except 5.55 % at tt 85 C, and the DC error misses at four corners because the DC divider gains of the two sides differ, not because of A (``ddta:spec:track_dc/schematic``, ``ddta:spec:track_10hz/schematic``).
    * - 13
      - A 2 pF C_Z cuts off the current-mode high-pass.
      - medium
      - The pole gm4/C_Z sits at C1/C_Z times f0 at every setting, 8 f0 with 2.5 pF, so the CM high-pass at IO1 loses 4.1 dB at 10 f0.
      - DDTA4's MI-DDA is biased faster, so that the Z loop is stable with C_Z of 0.67 pF or less and the pole stays above 30 f0.
-     - The DDTA's stability bench (Z loop) and the cm bench are not built: ``tests:review2_z_loop``.
+     - The MI-DDA has a faster bias point for DDTA4 (30 nA) with a phase margin row of its own, 56.3 degrees at worst on the schematic. As a follower it reaches only 0.25 to 1.32 times the Z loop's crossover (``make sizing``). The DDTA's Z-loop bench and the cm bench are not built: ``tests:review2_z_loop``.
    * - 14
      - The brown-out comparator had no primitive without a divider.
      - medium
@@ -110,7 +110,7 @@ Findings of the plan's reviews
      - high
      - On the schematic the three-input pair at tt 85 C reads a bulk rise of 14 mV and a DC divider gain of 0.254, after extraction 83 mV and 0.086.
      - Every pre-layout netlist carries its layout's junction geometry, and a test holds the schematic divider to the extracted one at tt 85 C.
-     - The sizing decks carry junction geometry (test ``junction-extracted`` against the extracted 4/1 pfet). The primitive procs' netlists and the schematic-against-extraction test are not built: ``tests:finding16_junctions``.
+     - Every transistor that ``prim::bdpair``, ``prim::rmos`` and ``prim::mirror`` write carries the junctions of its drawn strips, split as Magic's extraction splits them. ``tests/junctions.test`` checks them device by device against ``signoff extract`` for six cells and runs the divider bench at tt 85 C, where the proc-written pair reads 82.8 mV and 0.086 like the extracted one, and fails the pair stripped of its junctions (14.0 mV and 0.254). The R_MOS schematic now reads 21.9 TOhm at tt -20 C, as extracted (``doc/primitives.rst``). The sizing decks carry junction geometry too (test ``junction-extracted``).
 
 Cases of the second reading
 ---------------------------
@@ -125,7 +125,7 @@ A second reading of the plan and the specification, in which nothing was simulat
      - rule for the part
      - covered by
    * - dc bench reads the capacitor ratio
-     - At -20 C the bulk of a divider is fed through R_MOS of 21.9 TOhm each (``rmos`` bench, tt -20 C, extracted) against 1.5 pF of C_B, so its time constant is about 12 s. A 40 ms step only sees the equal C_B units. The case estimates that an R_MOS conducting 30 % less on one input moves the settled LP gain to -2.8 dB, which such a step reads within 0.5 dB of 0 dB. On the extracted three-input pfet pair a 10 mV step on one input gives a bulk gain after 40 ms of 0.251 at tt, 0.296 at ss and 0.303 at -20 C, while the settled gain is 0.142, 0.031 and 0.217 (``settling`` and ``divider`` benches, ``signoff sim signoff/primitives.toml settling`` of 2026-12-24). Only ff and 85 C settle within 40 ms.
+     - At -20 C the bulk of a divider is fed through R_MOS of 21.9 TOhm each (``rmos`` bench, tt -20 C, extracted) against 1.5 pF of C_B, so its time constant is about 12 s. A 40 ms step only sees the equal C_B units. The case estimates that an R_MOS conducting 30 % less on one input moves the settled LP gain to -2.8 dB, which such a step reads within 0.5 dB of 0 dB. On the extracted three-input pfet pair a 10 mV step on one input gives a bulk gain after 40 ms of 0.250 at tt, 0.296 at ss and 0.302 at -20 C, while the settled gain is 0.142 at tt, 0.0308 to 0.0382 at ss and 0.173 to 0.233 at -20 C (``settling`` and ``divider`` benches, ``signoff sim signoff/primitives.toml divider settling`` of 2026-12-25). The settled gains at ss and -20 C span two gmin settings and two starting points. Only ff and 85 C settle within 40 ms.
      - The dc bench holds each step until the bulk nodes and VO2 have settled at that corner and fails while VO2 still drifts at the end. The DC gain under mismatch is taken the same way.
      - ``tests:review2_dc_settling`` (dc bench not built)
    * - loop around node Z

@@ -5,6 +5,22 @@ Every primitive is a Tcl proc in the ``prim`` namespace that checks its paramete
 
 Coordinates are in microns and are snapped to the 5 nm grid. A subcircuit never carries ``m=``. Parallel devices and units are written as repeated instances.
 
+Every transistor of a subcircuit carries the junctions of its drawn diffusion as ``ad``, ``as``, ``pd`` and ``ps``, counted the way Magic's extraction counts them. Each diffusion strip between two gates, or between a gate and the end of the row, has the strip width times W as its area and its whole outline as its perimeter. A strip shared by two devices is split evenly between them. The strip widths are those that the drawing procs use:
+
+.. list-table::
+   :header-rows: 1
+
+   * - proc
+     - strips
+   * - ``prim::bdpair``
+     - 0.4 um, drains on the odd strips of each island
+   * - ``prim::rmos``
+     - 0.35 um for the joined drains, 0.36 um for the ends and the gate-tied nodes
+   * - ``prim::mirror``
+     - 0.4 um for the contacted nodes, 0.35 um for the inner node of a self-cascode
+
+The one difference from the extraction is a device whose drain and source are the same net, such as the dummies of a plain mirror. Magic puts the diffusion of the whole net on one of them, while the procs split it strip by strip. netgen ignores these parameters, so lvs is not affected. Without them a schematic has no junctions at all, while the bulk nodes of the pair are ruled by them.
+
 Guard ring
 ----------
 
@@ -156,11 +172,11 @@ The R_MOS of the DDTA must hold 4.5 GOhm at every corner, so that 2/(3 R_MOS) st
      - 21900
      - 7.50
    * - R_MOS 0.42/4 x 2, schematic (GOhm)
-     - 322
-     - 30100
-     - 15.6
-     - 877000
-     - 7.48
+     - 292
+     - 6500
+     - 15.5
+     - 21900
+     - 7.50
    * - R_MOS 0.42/2, extracted (GOhm)
      - 59.6
      - 1470
@@ -168,7 +184,7 @@ The R_MOS of the DDTA must hold 4.5 GOhm at every corner, so that 2/(3 R_MOS) st
      - 3950
      - 1.67
 
-The schematic row is from ``signoff sim signoff/primitives.toml rmos --schematic`` of the same day. The extracted netlist carries the drawn junction areas, whose leakage sets the resistance where the channel is far off (cold and slow), so it is 4 to 40 times lower there. A cut-off pair is 2900 times more resistive at -20 C than at 85 C, so the bulk of a divider takes seconds to settle when cold (about 7.3 TOhm against 1.6 pF, 12 s).
+The schematic row is from ``signoff sim signoff/primitives.toml divider settling rmos --schematic`` of 2026-12-25, with the junctions that the proc now writes. The junction leakage sets the resistance where the channel is far off (cold and slow). A schematic without junctions read 30100 GOhm at ss and 877000 GOhm at -20 C (run of 2026-12-24). A cut-off pair is 2900 times more resistive at -20 C than at 85 C, so the bulk of a divider takes seconds to settle when cold (about 7.3 TOhm against 1.6 pF, 12 s).
 
 Bulk-driven pair
 ----------------
@@ -231,7 +247,33 @@ Horizontal met2 rails run under and over the islands (sources below, drains, gat
      - met2
      - deep n-well seals, type n only (tie to VDD)
 
-The ``divider`` bench holds ``bdpair_p_n3_cb0p5`` with its sources at VDD, its gates and drains at VCM and all inputs at VCM, and reports the rise of the bulk above VCM, the in-band gain of one input at 100 Hz and the DC gain of a 10 mV step on that input. The rise and the in-band gain are stretch rows of ``signoff/primitives.toml``, and the DC gain is printed only. Figures on the extracted netlist (signoff 1.6c, run of 2026-12-24):
+The ``divider`` bench holds ``bdpair_p_n3_cb0p5`` with its sources at VDD, its gates and drains at VCM and all inputs at VCM, and reports the rise of the bulk above VCM (``bulk_mv``), the in-band gain of one input at 100 Hz (``beta_ac``) and the DC gain of a 10 mV step on that input (``beta_dc``). The rise and the in-band gain are stretch rows of ``signoff/primitives.toml``, and the DC gain is printed only.
+
+The bulk nodes hang on teraohms, so their DC state depends on the solver at ss and at -20 C. The bench therefore prints each DC figure four times, at gmin of 1e-15 and of 1e-18, each from the operating point and from the end of a transient that starts there. The transient runs 400 s, then 1600 s, then 6400 s, until its last quarter moves by less than 0.1 mV. If it still moves after 6400 s, the bench prints 1e6 and -1e6 for both figures, which fails any row. signoff judges a row at the worst of the values. The solver settings are fixed in the deck:
+
+.. list-table::
+   :header-rows: 1
+
+   * - setting
+     - value
+     - reason
+   * - abstol, reltol
+     - 1e-15, 1e-4
+     - bulk currents are a few femtoamperes
+   * - itl1, itl2
+     - 5000, 5000
+     - the operating point of the extracted pair at tt -20 C takes about 2300 Newton iterations
+   * - method
+     - gear
+     - trapezoidal steps ring on the bulk by up to 0.7 mV at -20 C
+   * - TMAX
+     - 1 % of the transient
+     - set explicitly, as in every transient bench
+   * - optran
+     - off
+     - the state that ngspice's transient fallback leaves is no operating point, so a failed operating point ends the run in error
+
+Figures from ``signoff sim signoff/primitives.toml divider settling`` and the same command with ``--schematic`` (signoff 1.6c, 2026-12-25). The schematic is the proc-written netlist. Where a cell shows one value, the four readings agree within 1 %.
 
 .. list-table::
    :header-rows: 1
@@ -242,26 +284,58 @@ The ``divider`` bench holds ``bdpair_p_n3_cb0p5`` with its sources at VDD, its g
      - ff
      - tt -20 C
      - tt 85 C
-   * - bulk rise (mV)
+   * - bulk rise, extracted (mV)
      - 41.9
-     - 122.9
+     - 122.9 to 123.9
      - 5.4
-     - 19.2
+     - 18.7 to 20.3
      - 82.8
-   * - gain at 100 Hz
+   * - bulk rise, schematic (mV)
+     - 41.9
+     - 122.8 to 123.9
+     - 5.4
+     - 18.3 to 19.8
+     - 82.8
+   * - gain at 100 Hz, extracted
      - 0.303
      - 0.303
      - 0.303
      - 0.303
      - 0.246
-   * - DC gain
+   * - gain at 100 Hz, schematic
+     - 0.327
+     - 0.327
+     - 0.326
+     - 0.327
+     - 0.255
+   * - DC gain, extracted
      - 0.142
-     - 0.031
+     - 0.0308 to 0.0382
      - 0.297
-     - 0.217
+     - 0.173 to 0.233
+     - 0.086
+   * - DC gain, schematic
+     - 0.143
+     - 0.0315 to 0.0490
+     - 0.297
+     - 0.185 to 0.239
+     - 0.086
+   * - gain after 40 ms, extracted
+     - 0.250
+     - 0.296
+     - 0.297
+     - 0.302
+     - 0.086
+   * - gain after 40 ms, schematic
+     - 0.261
+     - 0.319
+     - 0.297
+     - 0.327
      - 0.086
 
-The ``settling`` bench steps one input by 10 mV and prints the bulk gain after 40 ms. No row uses it, and it is run with ``signoff sim signoff/primitives.toml settling``. It gave 0.251, 0.296, 0.297, 0.303 and 0.086 at the five corners in the order above (2026-12-24), so the bulk has not settled after 40 ms at tt, ss and -20 C.
+The last two rows are from the ``settling`` bench, which steps one input by 10 mV and prints the bulk gain after 40 ms, once, from the operating point. It uses the divider's solver settings. No row uses it. The bulk has not settled after 40 ms at tt, ss and -20 C.
+
+The schematic lacks the wiring capacitance of the bulk, so its in-band gain is up to 8 % higher than the extracted one. Its DC figures follow the extraction, because the junctions now are in both. ``tests/junctions.test`` holds the proc-written pair to the extracted one at tt 85 C, where the bulk rise must agree within 10 mV and the DC gain within 10 % in each of the four readings. Both read 82.8 mV and 0.086 there, while the same netlist stripped of its junctions reads 14.0 mV and 0.254 and fails the test.
 
 The in-band gain is 9 % under 1/3 at every corner because of the bulk's own capacitance. At 85 C the forward-biased source-bulk junction loads the bulk as much as the C_B units do at 100 Hz, and the stretch row of 0.30 to 0.34 is missed there.
 
@@ -574,7 +648,7 @@ Sign-off
 
 ``signoff/primitives.toml`` lists every sweep point, includes the locked corner set and holds the DDTA's R_MOS to at least 4.5 GOhm at every corner. signoff's lvs fails a cell whose schematic holds no device, and netgen reports such a cell as not checked, so the five ring cells stand open under a ``tool:`` row of ``signoff/pending``. ``make check-ring-lvs`` stands in for them. It extracts each ring cell with Magic and fails unless the extracted ports equal the subcircuit's, neither side holds a device, and every net but the substrate is a port or an empty well. It does not check that the ring is closed, which is the guard-ring rule's task.
 
-The tests in ``tests/prims.test`` and ``tests/mim.test`` refuse a parameter just past each limit, compare the C_B unit with the hand formula and with an ngspice run of the kit model, check the R_MOS chain and the divider netlist, and check that the sweep and the configuration list the same cells. ``tests/ring_lvs.test`` runs the stand-in on the cases in ``tests/cases/ring_lvs``. ``tests/build.test`` checks that a port label with no metal under it stops the build. ``tests/mirror.test`` checks the mirror's placement (every output's centroid at the array's centre for several ratio lists in both row settings), its transistor count and terminals, and its limits. ``tests/benches.test`` runs the ``rmos`` and ``divider`` decks on ideal stand-ins of their cells with known answers (10 GOhm, an in-band gain of 0.5 on the larger input, a DC gain of 1/3, no bulk rise, and the step decayed by exp(-40 ms / 1.33 s) from 0.5 toward 1/3).
+The tests in ``tests/prims.test`` and ``tests/mim.test`` refuse a parameter just past each limit, compare the C_B unit with the hand formula and with an ngspice run of the kit model, check the R_MOS chain and the divider netlist, and check that the sweep and the configuration list the same cells. ``tests/ring_lvs.test`` runs the stand-in on the cases in ``tests/cases/ring_lvs``. ``tests/build.test`` checks that a port label with no metal under it stops the build. ``tests/mirror.test`` checks the mirror's placement (every output's centroid at the array's centre for several ratio lists in both row settings), its transistor count and terminals, and its limits. ``tests/benches.test`` runs the ``rmos``, ``divider`` and ``settling`` decks on ideal stand-ins of their cells with known answers (10 GOhm, an in-band gain of 0.5 on the larger input, a DC gain of 1/3 and no bulk rise in each of the four readings, and the step decayed by exp(-40 ms / 1.33 s) from 0.5 toward 1/3). Further stand-ins move the bulk reading by 0.099 mV and by 0.101 mV in the last quarter of the first transient, and by 1 mV just before and just inside the last quarter of 6400 s, and one has a node without a DC path, whose missing operating point must end both decks in error with no figure. ``tests/junctions.test`` extracts six of the cells with ``signoff extract`` into its own folder, checks that every device of the proc-written netlists carries the junctions that Magic extracts (devices with drain and source on one net aside), runs the divider bench at tt 85 C on the proc-written, stripped and extracted pair, and tests its comparison with a gap just past each limit, the worst gap first and last, and missing, garbled, short and failed logs.
 
 ``tests/guard_rings.test`` draws the layouts of ``tests/cases/rings`` under Magic and runs the rule on each, and tests its shape, netlist and stream readers without Magic. The cases and what the rule gives for each:
 

@@ -1,7 +1,7 @@
 Sizing
 ======
 
-``design/sizing.tcl`` turns the design table ``design/table.tcl`` into the setting current, the two trims of the biquad and a prediction of f0, Q, LP DC gain and the MI-DDA's open-loop gain at every corner of the locked limits and at 0.45 V. Its device figures come from ngspice operating points of the kit's models, not from the reference's process. The biquad benches read ``design/predictions.csv`` for the ``f0_prediction`` row. The file is generated and committed beside its generator.
+``design/sizing.tcl`` turns the design table ``design/table.tcl`` into the setting current, the two trims of the biquad and a prediction of f0, Q, LP DC gain and the MI-DDA's loop gain at every corner of the locked limits and at 0.45 V. The MI-DDA is the schematic ``xschem/midda.sch`` as ``make netlists`` writes it to ``build/xschem/midda.spice``, simulated whole in its unity-gain connection. The MO-TA is modelled by its input stage and one output pair. Every device figure comes from ngspice operating points of the kit's models, not from the reference's process. The biquad benches read ``design/predictions.csv`` for the ``f0_prediction`` row. The file is generated and committed beside its generator.
 
 .. list-table::
    :header-rows: 1
@@ -9,9 +9,11 @@ Sizing
    * - command
      - does
    * - ``make sizing``
-     - runs the script and writes ``design/predictions.csv``, with one ngspice run folder per point under ``build/run/sizing``
+     - writes the MI-DDA netlist if it is out of date, runs the script and writes ``design/predictions.csv``, with one ngspice run folder per point under ``build/run/sizing``
    * - ``make check-design``
-     - runs both design scripts into ``build/run/check_design`` and fails when the committed files differ from what they write today (part of ``make test``)
+     - the same netlist step, then both design scripts into ``build/run/check_design``, and fails when the committed files differ from what they write today (part of ``make test``)
+
+The script stops before any simulation when the netlist does not hold exactly the devices of the table (see MI-DDA).
 
 Equations
 ---------
@@ -33,10 +35,22 @@ The equations are those of "0.5-V 281-nW Versatile Mixed-Mode Filter Using Multi
      - equation (4)
      - ``sizing::dda_gain``
      - 2666.7 at beta 1/3, gmb1 40 nS, m1 = m2 = 0.5
+   * - first-stage transconductance Gm1 = 2 gmb1/((1 - m1)(1 - m2))
+     - equation (4)
+     - ``sizing::stage_gm``
+     - 200 nS from 25 nS at m1 = m2 = 0.5
    * - PPF ratios m1, m2
      - equations (5), (6)
      - ``sizing::ppf_lower``, ``sizing::ppf_upper``
-     - 0.4717 and 0.5769 at given conductances
+     - 0.36036 and 0.36364 from the figures of a run in which every device has its own gds
+   * - least Cc
+     - two-stage estimate
+     - ``sizing::cc_min``
+     - 1.905 pF at beta 1/3, Gm1 200 nS, 10 pF, gm16 700 nS
+   * - follower bandwidth at the fast bias over the Z loop's crossover gm4/(2π C_Z)
+     - Z loop rule
+     - ``sizing::fast_ratio``, ``sizing::check_fast``
+     - 1.894 from 36 kHz, gm4 80 nS and C_Z 0.67 pF
    * - MO-TA gm = eta 4k/(4k + 1) ISET/(n UT)
      - equation (8)
      - ``sizing::ta_gm``
@@ -50,13 +64,21 @@ The equations are those of "0.5-V 281-nW Versatile Mixed-Mode Filter Using Multi
      - ``sizing::tracking``
      - 0.99 at a loop gain of 99
 
+Equations (5) and (6) are taken at the node where each cross-coupled pair acts in the schematic. M9 and M10 act at the lower diode nodes (da, db) and M7 and M8 at the upper diode nodes (ka, kb):
+
+  m1 = gm9 / (gm5 + gds5 + gds1 + gds9) at da
+
+  m2 = gm7 / (gm2 + gds2 + gds3 + gds7) at ka
+
+gm2 and gds2 are those of the diode fingers of side A and gds1 that of its output fingers. The reference's gds subscripts do not follow these nodes in the text copy of the paper (it puts gds2, gds3,4 and gds7,8 under m1 and gds1, gds5,6 and gds9,10 under m2), so the mapping above is used instead. A gds taken from the wrong device moves the fifth digit of the hand check (test ``ppf-nodes``).
+
 m1 or m2 of 1 or more, a capacitance that is not positive, a negative loss and a limits file without a tt corner stop the script with an error.
 
 The losses gX and gY at X and Y and the tracking alpha of each DDTA enter the filter's low-pass as
 
   LP(s) = alpha1 alpha2 alpha3 gm1 gm2 / (s\ :sup:`2` C1 C2 + s (C1 (gY + alpha3 gm3) + C2 gX) + alpha2 alpha3 gm2 gm3 + gX (gY + alpha3 gm3))
 
-which gives the plan's LP DC gain gm1 gm2/(gm2 gm3 + gX (gm3 + gY)) for alpha = 1. f0 is the natural frequency and Q is the gain at f0 over the DC gain, as the ac bench reads them. X carries DDTA1's OP1, DDTA3's ON1 and the divider input of DDTA2, and Y carries DDTA2's OP1, DDTA3's ON2 and the divider input of DDTA3. Each divider input also adds its series capacitance (0.35 pF) to C1 or C2. The in-band alpha uses beta at 200 Hz and the DC alpha uses the DC divider gain, both read from the deck. The MI-DDA's own pole is not modelled. The loss model is held to an ngspice run of four ideal DDTAs with the same losses (test ``loss-model-simulated``, f0 at -90 degrees within 0.05 degrees, Q and DC gain within 0.1 %).
+which gives the plan's LP DC gain gm1 gm2/(gm2 gm3 + gX (gm3 + gY)) for alpha = 1. f0 is the natural frequency and Q is the gain at f0 over the DC gain, as the ac bench reads them. X carries DDTA1's OP1, DDTA3's ON1 and the divider input of DDTA2, and Y carries DDTA2's OP1, DDTA3's ON2 and the divider input of DDTA3. Each divider input also adds its series capacitance (0.35 pF) to C1 or C2. The in-band alpha takes equation (4) with beta at 200 Hz and the DC alpha takes it with the DC divider gain. The loss model is held to an ngspice run of four ideal DDTAs with the same losses (test ``loss-model-simulated``, f0 at -90 degrees within 0.05 degrees, Q and DC gain within 0.1 %).
 
 Design table
 ------------
@@ -70,30 +92,130 @@ Design table
      - 200 Hz, 1
    * - C1 (C2 before trim)
      - 20 pF
+   * - C_Z, the node Z capacitance that the fast bias is held against
+     - 0.67 pF
    * - divider of each input device
      - three 0.5 pF MIM units (15.62 um), one R_MOS of two pfet pairs 0.42/4 per input
-   * - MI-DDA devices
-     - the reference's Table 2 sizes on the lvt devices: M1, M2, M15 pfet 16/3, M7 pfet 8/3, M16 pfet 6 x 16/3, M3, M5, M12 nfet 8/3, M9 nfet 4/3, M13 nfet 6 x 8/3
-   * - MI-DDA currents
-     - 5 nA per first-stage branch, 30 nA in the second stage
+   * - MI-DDA
+     - the device table below, IBIAS 5 nA, Cc 3 pF, 10 pF on W
+   * - fast bias of DDTA4's MI-DDA (``ibias_fast``)
+     - 30 nA, 6 x IBIAS (see Cc and fast bias)
    * - MO-TA input pair and degeneration
      - pfet 2 x 15/1 and 15/1 (k = 0.5), tail sources 0.13 V below VDD
    * - MO-TA output, one side each
      - nfet 4/1 over 2/16 and pfet 8/1 over 2/16 self-cascodes, at ISET, output at VCM
 
-Operating points
-----------------
+MI-DDA
+------
 
-Each point is one deck in its own folder with one ngspice thread. Runs share the cores through the ``JOBS`` count of the Makefile. The deck holds:
+The ``dda`` section of the table lists every instance of ``.subckt midda`` and the fingers of the pair inside ``xpair``. The script reads the netlist, joins continuation lines, follows ``xpair`` into ``bdpair_p_n3_d4x6`` and holds each instance to its type, W, L, nf, m and nets. A device that is missing, differs or is not in the table stops the script with its name, the first in table order (tests ``netlist-*``). The pair's own R_MOS devices and C_B units are held to the divider section by size and count (24 and 6), a ``mult`` must equal ``m``, and the Cc units must add up to the table's Cc.
 
-- every MI-DDA device alone, its gate set by a feedback source for the table's current at its drain level, or diode-connected, or on the gate of the device it mirrors with its drain held at that device's level. Equations (4) to (6) take their gm, gmb and gds.
-- the MI-DDA input device with its bulk on the three-input divider, all inputs at VCM, so that the bulk sits where the bulk current through R_MOS leaves it. The deck reads the bulk level, the DC divider gain and the DC load of one input from a 10 mV step, and beta and the input capacitance at 200 Hz.
-- the MO-TA input stage with its tail currents at ISET and its gate bias from a replica. The AC current difference of its drains per volt on the bulk is the MO-TA gm.
-- one self-cascode output of each polarity on a mirror at ISET, whose AC current per volt at VCM is the output conductance.
+.. list-table::
+   :header-rows: 1
 
-Every device carries the junction geometry of a drawn finger (0.4 um diffusion strips, shared between fingers), which matches Magic's extraction of the pair's 4/1 pfet. A run whose ngspice exits with an error, reports an error or a singular matrix, or leaves out a figure, stops the script.
+   * - instance
+     - device
+     - W/L, m
+     - role
+     - d g s b
+     - reference (Table 2)
+   * - XPAIR XMA0, XMA1
+     - pfet
+     - 4/6 each
+     - M1A, output fingers of side A
+     - da kb VDD bulk_n
+     - 16/3
+   * - XPAIR XMA2, XMA3
+     - pfet
+     - 4/6 each
+     - M2A, diode fingers of side A
+     - ka ka VDD bulk_n
+     - 16/3
+   * - XPAIR XMB0, XMB1
+     - pfet
+     - 4/6 each
+     - M1B
+     - db ka VDD bulk_p
+     - 16/3
+   * - XPAIR XMB2, XMB3
+     - pfet
+     - 4/6 each
+     - M2B
+     - kb kb VDD bulk_p
+     - 16/3
+   * - XM7, XM8
+     - pfet
+     - 4/6
+     - upper cross-coupled pair
+     - ka kb VDD bulk_n, kb ka VDD bulk_p
+     - 8/3
+   * - XM3, XM4
+     - nfet
+     - 16/8
+     - sinks of ka, kb
+     - ka (kb) IBIAS VSS VSS
+     - 8/3
+   * - XM5, XM6
+     - nfet
+     - 4/3, m = 2
+     - lower diodes
+     - da da VSS VSS, db db VSS VSS
+     - 8/3
+   * - XM9, XM10
+     - nfet
+     - 4/3
+     - lower cross-coupled pair
+     - da db VSS VSS, db da VSS VSS
+     - 4/3
+   * - XM11, XM12
+     - nfet
+     - 4/3, m = 2
+     - mirrors of M6 and M5
+     - n2 db VSS VSS, n1 da VSS VSS
+     - 8/3
+   * - XM14, XM15
+     - pfet
+     - 16/8
+     - output mirror
+     - n2 n2 VDD VDD, n1 n2 VDD VDD
+     - 16/3
+   * - XM16
+     - pfet
+     - 16/3, m = 6
+     - second stage
+     - W n1 VDD VDD
+     - 6 x 16/3
+   * - XM13
+     - nfet
+     - 16/8, m = 6
+     - second-stage sink
+     - W IBIAS VSS VSS
+     - 6 x 8/3
+   * - XMB
+     - nfet
+     - 16/8
+     - IBIAS diode
+     - IBIAS IBIAS VSS VSS
+     - 8/3
+   * - XCc1 to XCc6
+     - MIM 15.62 x 15.62
+     - 0.5 pF each
+     - Cc, 3 pF
+     - n1 W
+     - Cc = 6 pF
 
-The bulk is ill-conditioned at ss and tt -20 C. The DC steps are therefore run at gmin of 1e-15 and 1e-18, the prediction takes the lower DC divider gain and the larger input load of the two, and both bulk levels are written (``bulk_mv``, ``bulk_mv_alt``). The second starting point that the plan asks of DC benches, the end of a long transient, is not run here.
+The pair and M7, M8 are drawn at half the reference's width and twice its length, and Cc at half its value. M3, M4, M13 and MB are drawn at twice the reference's width and a length of 8 um, and M14, M15 at its width and the same length. The pair's sizes were chosen for the offset of W, with the longer fingers and the larger sinks M3 and M4, at the cost of a 3 pF Cc. The ratios that set m1 and m2 (M9 to M5 and M7 to M2) are those of the reference, 1/2 each, and each C_B unit is the reference's 0.5 pF.
+
+Each deck holds the MI-DDA with every Y input at VCM (YP1 through a source that steps and carries the AC signal), IBIAS drawn from the MI-DDA's own supply and 10 pF on W. W feeds the third input of side A inside the cell, so this is the unity-gain connection. From the first operating point the deck reads gm, gmbs, gds and id of each role by instance (for example ``@m.xdut.xm9.msky130_fd_pr__nfet_01v8_lvt[gm]`` and ``@m.xdut.xpair.xma0.msky130_fd_pr__pfet_01v8_lvt[gm]``), summed over the fingers of a role. ngspice reports an instance's figures with its m included (XM13 shows 30 nA at IBIAS 5 nA). The supply current counts IBIAS. The bulk levels of both sides and the DC level of W are read against VCM.
+
+beta_dc is the move of bulk_p over a 10 mV step of YP1, from operating points at gmin 1e-15 and 1e-18, and the worse of the two is kept, together with the larger DC input load. beta at f0 and the input capacitance come from an AC run at 200 Hz. The same AC run gives the loop gain of the unity-gain connection as v(bulk_n)/(v(bulk_p) - v(bulk_n)), because bulk_n is driven by W alone, and an AC run at 10 uHz gives it at DC. These simulated loop gains are printed beside equation (4). The deck ends with the follower's bandwidth at IBIAS and at the fast bias (see Cc and fast bias).
+
+Solver settings
+---------------
+
+Every deck runs with ``.options gmin=1e-15 abstol=1e-15 reltol=1e-4 vntol=1e-5 itl1=20000 itl2=20000`` and ``optran 1 1 1 0 0 0`` in its control block. The optran line keeps gmin and source stepping but turns off the transient that ngspice otherwise runs when they fail and takes as the operating point. A point that does not converge prints an ngspice error and stops the script (test ``op-no-convergence``, with ``op-fallback`` showing the same deck taking a transient's end without these lines).
+
+vntol is raised from ngspice's default of 1 uV, with which the operating point of an earlier sizing of the MI-DDA did not converge at ss and at tt -20 C, at either supply, with itl1 = 20000. A deck of that MI-DDA alone converged there at itl1 = 200000 but took up to two minutes. The current sizing has not been run at the default vntol. With vntol = 10 uV every point of the ``make sizing`` run converges. The bulk's own spread between the two gmin settings (up to 1.3 mV at ss and tt -20 C) is far above that tolerance.
 
 Setting current and trims
 -------------------------
@@ -103,23 +225,172 @@ ISET is searched at tt and 0.5 V. Each pass runs the deck, finds the trims, pred
 .. list-table::
    :header-rows: 1
 
-   * - result (``make sizing``, 2026-12-24)
+   * - result (``make sizing``, 2026-12-25)
      - value
    * - ISET
-     - 5.268 nA, reached in four passes from 4.5 nA
+     - 5.270 nA, reached in four passes from 4.5 nA
    * - MO-TA gm at tt
-     - 26.20 nS, against 28.16 nS from equation (8)
+     - 26.205 nS, against 28.167 nS from equation (8)
    * - gm1/gm3, the output mirror ratio of DDTA1
-     - 1.026
+     - 1.025
    * - C2/C1
      - 1.074, so C2 = 21.5 pF (43 units of 0.5 pF)
 
-ISET lies above the plan's 4 nA to 5 nA because the degenerated stage passes 4k/(4k + 1) = 2/3 of the input devices' gmb. Equation (8) with the measured eta and n at each point lies 6 % to 9 % above the simulated stage (test ``predictions-eq8`` holds 15 %). With equal outputs the trims would be realised as a 39:38 output mirror of DDTA1 and 43 units for C2. The DDTA issue settles the mirror.
+ISET lies above the plan's 4 nA to 5 nA because the degenerated stage passes 4k/(4k + 1) = 2/3 of the input devices' gmb. Equation (8) with the measured eta and n at each point lies 5 % to 9 % above the simulated stage (test ``predictions-eq8`` holds 15 %). With equal outputs the trims would be realised as a 39:38 output mirror of DDTA1 and 43 units for C2. The DDTA issue settles the mirror.
+
+MI-DDA at every point
+---------------------
+
+.. list-table:: MI-DDA from the schematic, ``make sizing``, 2026-12-25
+   :header-rows: 1
+
+   * - corner
+     - VDD
+     - m1
+     - m2
+     - Aβ in band, eq. (4)
+     - Aβ at DC, eq. (4)
+     - loop at f0, simulated
+     - loop at DC, simulated
+     - bulk_p, bulk_n mV
+     - W mV
+     - supply nA
+   * - tt
+     - 0.50
+     - 0.493
+     - 0.487
+     - 69.3 dB
+     - 60.6 dB
+     - 21.6 dB
+     - 60.1 dB
+     - +63.2, +63.2 (+63.1 at gmin 1e-18)
+     - +0.9
+     - 56.3
+   * - ss
+     - 0.50
+     - 0.492
+     - 0.487
+     - 68.6 dB
+     - 46.0 dB
+     - 20.6 dB
+     - 46.1 dB
+     - +151.2, +151.3 (+152.5 at gmin 1e-18)
+     - +7.7
+     - 55.3
+   * - ff
+     - 0.50
+     - 0.494
+     - 0.472
+     - 67.3 dB
+     - 66.9 dB
+     - 22.0 dB
+     - 65.8 dB
+     - +11.7, +11.9
+     - +0.5
+     - 57.4
+   * - tt -20 C
+     - 0.50
+     - 0.492
+     - 0.487
+     - 67.9 dB
+     - 62.7 dB
+     - 21.3 dB
+     - 62.4 dB
+     - +33.0, +33.1 (+32.7 at gmin 1e-18)
+     - +2.8
+     - 54.8
+   * - tt 85 C
+     - 0.50
+     - 0.495
+     - 0.464
+     - 61.2 dB
+     - 47.6 dB
+     - 20.2 dB
+     - 47.0 dB
+     - +113.6, +113.8
+     - +4.5
+     - 58.1
+   * - tt
+     - 0.45
+     - 0.492
+     - 0.486
+     - 68.2 dB
+     - 61.9 dB
+     - 21.2 dB
+     - 61.3 dB
+     - +46.3, +46.4
+     - +0.6
+     - 55.8
+   * - ss
+     - 0.45
+     - 0.491
+     - 0.482
+     - 65.4 dB
+     - 45.4 dB
+     - 20.0 dB
+     - 45.4 dB
+     - +128.2, +128.3 (+129.2 at gmin 1e-18)
+     - +3.3
+     - 54.7
+   * - ff
+     - 0.45
+     - 0.493
+     - 0.474
+     - 66.5 dB
+     - 67.1 dB
+     - 21.7 dB
+     - 66.2 dB
+     - +6.5, +6.7
+     - +0.4
+     - 56.8
+   * - tt -20 C
+     - 0.45
+     - 0.491
+     - 0.484
+     - 63.7 dB
+     - 61.0 dB
+     - 20.6 dB
+     - 59.9 dB
+     - +21.4, +21.5 (+20.5 at gmin 1e-18)
+     - +2.8
+     - 54.1
+   * - tt 85 C
+     - 0.45
+     - 0.495
+     - 0.465
+     - 60.4 dB
+     - 49.5 dB
+     - 20.0 dB
+     - 48.6 dB
+     - +93.0, +93.3
+     - +3.2
+     - 57.6
+
+m1 stays at 0.491 to 0.495 and m2 at 0.464 to 0.487, below the 0.5 of the sizes. m2 is lowest at tt 85 C (0.464 and 0.465) and at ff (0.472 and 0.474). The DC loop gain from equation (4) agrees with the simulated one within 1.2 dB. Both stay above the 99 (40 dB) that 1 % tracking needs, and both are lowest at ss 0.45 V (45.4 dB), where beta_dc is 0.027 (0.020 at ss 0.5 V).
+
+The in-band Aβ of equation (4) is the DC gain times beta at f0, 60.4 dB to 69.3 dB. The simulated loop gain at 200 Hz is only 20.0 dB to 22.0 dB, because equation (4) leaves out the MI-DDA's poles and the first of them, set by Cc, lies far below f0. Both sides' bulk levels rise alike, from 6.5 mV at ff and 0.45 V to 151 mV at ss and 0.5 V, and W sits between +0.4 mV and +7.7 mV of VCM.
+
+Cc and fast bias
+----------------
+
+The loop's unity-gain frequency is β Gm1/Cc and the output pole is gm16/CL. A phase margin of about 60 degrees needs the output pole at twice the unity-gain frequency or more (63 degrees without the right-half-plane zero gm16/Cc, which lies ten times higher):
+
+  Cc >= 2 β Gm1 CL / gm16
+
+with β = 1/3 from equation (3), the largest divider gain, CL = 10 pF and Gm1 = 2 gmb1/((1 - m1)(1 - m2)) from the schematic's figures. The script computes it at every point at IBIAS and stops when the table's Cc is below it (tests ``cc-check-under``, ``cc-check-over``). The least Cc runs from 1.502 pF (ss, 0.45 V) to 1.799 pF (ff, 0.5 V), so 3 pF holds at every point. The estimate leaves out the poles at the PPF nodes, which the longer devices lower, so Cc is set by the stability bench instead: 3 pF gives a phase margin of 56.3 degrees at worst at both bias points (``signoff run signoff/ddta.toml``, 2026-12-25, see MIMO-DDTA).
+
+DDTA4's MI-DDA sits inside the Z loop, whose crossover is gm4/(2π C_Z), with gm4 the MO-TA gm at ISET sqrt(10) from a second MO-TA input stage at that current in the same deck. The follower's -3 dB bandwidth f_fast at ``ibias_fast`` must reach 1.5 times that crossover:
+
+  f_fast 2π C_Z / gm4 >= 1.5
+
+The deck measures the bandwidth of W over YP1 in the unity-gain connection with 10 pF on W, by an AC run from 10 Hz to 1 MHz, first at IBIAS and then at ``ibias_fast`` from a new operating point. The bandwidth at IBIAS is read but enters no rule. The script computes the ratio at every point and prints the least with its point. When that is below 1.5 it prints a line that begins ``sizing: miss:`` and goes on, so the predictions are still written (tests ``fast-*`` and ``predictions-fast-bias``).
+
+With ``ibias_fast`` at 30 nA (6 x IBIAS) the follower reaches only 0.25 to 1.32 times the Z loop's crossover, worst at ss 0.45 V (0.246) and tt -20 C 0.45 V (0.250). The 1.5 margin is missed at every point, and the ``make sizing`` run prints the miss. The Z loop is left to the DDTA's Z-loop bench.
 
 Predictions
 -----------
 
-.. list-table:: ``design/predictions.csv``, ``make sizing``, 2026-12-24
+.. list-table:: ``design/predictions.csv``, ``make sizing``, 2026-12-25
    :header-rows: 1
 
    * - corner
@@ -129,126 +400,127 @@ Predictions
      - f0 Hz
      - Q
      - LP DC dB
-     - A in band dB
-     - A at DC dB
+     - beta at f0
      - beta DC
-     - bulk mV
+     - least Cc pF
+     - follower over Z loop
    * - tt
      - 0.50
-     - 26.20
-     - 0.610
+     - 26.205
+     - 0.6094
      - 200.00
-     - 1.000
+     - 1.0000
      - 0.000
-     - 63.0
-     - 54.6
-     - 0.115
-     - 54.5
+     - 0.2699
+     - 0.0990
+     - 1.700
+     - 1.190
    * - ss
      - 0.50
-     - 26.44
-     - 0.606
+     - 26.452
+     - 0.6055
      - 201.85
-     - 1.001
-     - -0.063
-     - 62.6
-     - 40.6
-     - 0.024
-     - 139.2 / 140.3
+     - 1.0005
+     - -0.033
+     - 0.2731
+     - 0.0202
+     - 1.549
+     - 0.871
    * - ff
      - 0.50
-     - 25.91
-     - 0.658
-     - 197.98
-     - 0.997
-     - -0.012
-     - 60.2
-     - 59.4
-     - 0.274
-     - 8.8
+     - 25.921
+     - 0.6584
+     - 198.01
+     - 0.9969
+     - -0.015
+     - 0.2680
+     - 0.2562
+     - 1.799
+     - 1.316
    * - tt -20 C
      - 0.50
-     - 28.56
-     - 0.659
-     - 218.02
-     - 1.000
-     - 0.006
-     - 62.1
-     - 57.2
-     - 0.172
-     - 25.2 / 26.7
+     - 28.572
+     - 0.6584
+     - 218.03
+     - 1.0003
+     - 0.004
+     - 0.2693
+     - 0.1481
+     - 1.637
+     - 0.956
    * - tt 85 C
      - 0.50
-     - 23.19
-     - 0.709
-     - 177.30
-     - 0.989
-     - -0.134
-     - 53.0
-     - 40.3
-     - 0.065
-     - 100.4
+     - 23.196
+     - 0.7002
+     - 177.48
+     - 0.9900
+     - -0.090
+     - 0.2541
+     - 0.0535
+     - 1.725
+     - 1.293
    * - tt
      - 0.45
-     - 25.93
-     - 0.883
-     - 199.08
-     - 0.985
-     - -0.094
-     - 62.0
-     - 55.9
-     - 0.150
-     - 38.9
+     - 25.944
+     - 0.8824
+     - 199.09
+     - 0.9847
+     - -0.095
+     - 0.2703
+     - 0.1309
+     - 1.666
+     - 1.097
    * - ss
      - 0.45
-     - 26.18
-     - 0.862
-     - 200.79
-     - 0.986
-     - -0.150
-     - 59.8
-     - 40.9
-     - 0.035
-     - 116.5 / 117.4
+     - 26.186
+     - 0.8617
+     - 200.82
+     - 0.9862
+     - -0.126
+     - 0.2732
+     - 0.0274
+     - 1.502
+     - 0.246
    * - ff
      - 0.45
-     - 25.67
-     - 0.949
-     - 197.29
-     - 0.981
-     - -0.115
-     - 59.4
-     - 59.5
-     - 0.302
-     - 4.8
+     - 25.679
+     - 0.9494
+     - 197.33
+     - 0.9806
+     - -0.118
+     - 0.2691
+     - 0.2889
+     - 1.753
+     - 1.250
    * - tt -20 C
      - 0.45
-     - 28.28
-     - 0.866
-     - 216.64
-     - 0.989
-     - -0.064
-     - 58.3
-     - 55.4
-     - 0.216
-     - 14.9 / 16.0
+     - 28.291
+     - 0.8662
+     - 216.67
+     - 0.9894
+     - -0.065
+     - 0.2699
+     - 0.1977
+     - 1.571
+     - 0.250
    * - tt 85 C
      - 0.45
-     - 23.02
-     - 1.114
-     - 177.66
-     - 0.965
-     - -0.281
-     - 52.2
-     - 42.0
-     - 0.087
-     - 80.8
+     - 23.030
+     - 1.1057
+     - 177.84
+     - 0.9658
+     - -0.244
+     - 0.2559
+     - 0.0729
+     - 1.706
+     - 1.252
 
-f0 follows gm, which falls as 1/T at a fixed ISET, from 218 Hz cold to 177 Hz hot. Q stays within 3.5 % and the LP DC gain within 0.3 dB of their design values at every point. A at DC is the loop gain Aβ with the DC divider gain. It is lowest at tt 85 C (40.3 dB, 104) and at ss (40.6 dB), just above the 99 that 1 % tracking needs, because beta_dc falls to 0.065 and 0.024 there. The output conductance of one output is 0.30 nS at tt and 0.35 nS at tt 85 C, and rises to 0.55 nS at tt 85 C and 0.45 V, past the 0.5 nS target of the DDTA configuration. The bulk levels lie near the extracted pair's (+42 mV at tt, +83 mV at tt 85 C, ``divider`` bench of ``signoff/primitives.toml``). The proc-drawn divider has less junction area than the deck's.
+The file also holds gm1 to gm4 (gm4 at ISET, not the gm at ISET sqrt(10) of the fast-bias rule), gY, C1 and C2 with their divider capacitance, equation (8)'s gm, the in-band and DC Aβ of equation (4) (``avo_db``, ``avo_dc_db``), m1, m2, the bulk level of side B at both gmin settings (``bulk_mv``, ``bulk_mv_alt``) and the simulated loop gains (``loop_f0_db``, ``loop_dc_db``). f0 follows gm, which falls as 1/T at a fixed ISET, from 218 Hz cold to 177 Hz hot. Q stays within 3.5 % and the LP DC gain within 0.3 dB of their design values at every point. The output conductance of one output is 0.30 nS at tt and 0.32 nS at tt 85 C, and rises to 0.52 nS at tt 85 C and 0.45 V, past the 0.5 nS target of the DDTA configuration.
 
 Limits of the prediction
 ------------------------
 
-- The MI-DDA devices are biased one by one at the table's currents and drain levels. Their terminal voltages stand for the MI-DDA schematic until it exists, and the MI-DDA issue replaces them with that schematic's operating point. m1 comes out at 0.40 to 0.41 and m2 at 0.47 to 0.48, below the 0.5 of the sizes, because M9 conducts less than half of M5's current at the same gate voltage.
+- The tracking alpha of each DDTA takes equation (4), the DC open-loop gain, with beta at f0. The MI-DDA's own poles are not modelled, so alpha is set by a loop gain of 60 dB to 69 dB where the simulated loop gain at f0 is 20 dB to 22 dB and in quadrature.
+- The follower at ``ibias_fast`` reaches only 0.25 to 1.32 times the Z loop's crossover and misses the 1.5 margin at every point. The Z loop is left to the DDTA's Z-loop bench. At the fast bias the deck reads the bandwidth alone, and the Cc rule, W, the bulk levels and the supply current are taken at IBIAS only.
 - The MO-TA degeneration is drawn as two triode devices in parallel between the sources of the input pair, each in the well of one input. That arrangement gives the factor 4k/(4k + 1) of equation (8). Its drains are held at VCM.
-- The bulk levels at ss and tt -20 C are one solution of an ill-conditioned state and are shown with their spread over two solver settings.
+- The bulk levels at ss and tt -20 C are one solution of an ill-conditioned state and are shown with their spread over two solver settings. The second starting point that the plan asks of DC benches, the end of a long transient, is not run here.

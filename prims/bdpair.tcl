@@ -69,11 +69,15 @@ proc prim::bdpair_check {p} {
     if {$type eq "p" && $nf % 2} {
         prim::fail "bdpair: a common-centroid pfet pair needs an even nf, got $nf"
     }
+    prim::oneof diode $diode {0 1}
+    if {$diode && $type ne "p"} {
+        prim::fail "bdpair: diode devices are drawn for the pfet pair only, not type $type"
+    }
     return $p
 }
 
-proc prim::bdpair_ports {type inputs} {
-    set ports {DA GA SA DB GB SB}
+proc prim::bdpair_ports {type inputs {diode 0}} {
+    set ports [expr {$diode ? {DA GA KA SA DB GB KB SB} : {DA GA SA DB GB SB}}]
     foreach side {A B} {
         for {set i 1} {$i <= $inputs} {incr i} {
             lappend ports I$side$i
@@ -90,17 +94,20 @@ proc prim::draw_bdpair {p} {
     dict with p {}
     set side [prim::mim_side [expr {$cb * 1000.0}]]
 
-    # islands: ABBA for the pfet pair, AB with a deep n-well each for the nfet pair
+    # islands: ABBA for the pfet pair, AB with a deep n-well each for the nfet pair;
+    # diode devices (K) take the second and fourth island
     if {$type eq "p"} {
         set order {A B B A}
+        set roles [expr {$diode ? {D K D K} : {D D D D}}]
         set fingers [expr {$nf / 2}]
         set island_gap 1.6
     } else {
         set order {A B}
+        set roles {D D}
         set fingers $nf
         set island_gap 8.0
     }
-    set rails_up {DA DB GA GB BA BB}
+    set rails_up [expr {$diode ? {DA DB GA GB KA KB BA BB} : {DA DB GA GB BA BB}}]
     set rails_down {SA SB}
     if {$type eq "n"} {
         lappend rails_down NW
@@ -108,15 +115,16 @@ proc prim::draw_bdpair {p} {
     set rail_y0 [expr {$w + 1.3}]
     set x 0.0
     set stubs {}
-    foreach s $order {
+    foreach s $order role $roles {
         set margin [expr {$type eq "n" ? 3.0 : 1.1}]
         set x [expr {$x + $margin}]
         set info [prim::at $x 0 [list prim::draw_island $type $w $l $fingers]]
         lassign $info nodes gx tx xend
+        set gate [expr {$role eq "K" ? "K" : "G"}]
         foreach c $nodes i [lsearch -all $nodes *] {
-            lappend stubs [expr {$x + $c}] [expr {$i % 2 ? "D$s" : "S$s"}]
+            lappend stubs [expr {$x + $c}] [expr {$i % 2 ? "$role$s" : "S$s"}] [expr {$i % 2 ? "drain" : "source"}]
         }
-        lappend stubs [expr {$x + $gx}] G$s [expr {$x + $tx}] B$s
+        lappend stubs [expr {$x + $gx}] $gate$s gate [expr {$x + $tx}] B$s tap
         if {$type eq "n"} {
             lappend rings [list [expr {$x - 2.2}] [expr {-1.3 - 0.8 * [llength $rails_down]}] [expr {$x + $xend + 1.2}] [expr {$rail_y0 + 0.8 * [llength $rails_up] + 0.2}]]
         }
@@ -138,14 +146,14 @@ proc prim::draw_bdpair {p} {
     }
     set rails_bottom $y
     set x_left -3.0
-    foreach {sx net} $stubs {
+    foreach {sx net kind} $stubs {
         set ry [dict get $rail $net]
-        if {[string index $net 0] eq "S"} {
+        if {$kind eq "source"} {
             prim::rect li [expr {$sx - 0.165}] -0.6 [expr {$sx + 0.165}] [expr {$w - 0.06}]
             prim::stack $sx -0.45 0 1
             prim::rect m1 [expr {$sx - 0.13}] [expr {$ry + 0.2}] [expr {$sx + 0.13}] -0.45
         } else {
-            if {[string index $net 0] eq "D"} {
+            if {$kind eq "drain"} {
                 prim::rect li [expr {$sx - 0.165}] 0.06 [expr {$sx + 0.165}] [expr {$w + 0.9}]
             }
             prim::stack $sx [expr {$w + 0.75}] 0 1
@@ -296,9 +304,17 @@ proc prim::bdpair_lines {p} {
     set side [prim::mim_side [expr {$cb * 1000.0}]]
     set model [prim::model $type]
     set lines {}
+
+    # islands as draw_island draws them: 0.4 um strips, drains on the odd ones
+    set fingers [expr {$type eq "p" ? $nf / 2 : $nf}]
+    set strips [lrepeat [expr {$fingers + 1}] 0.4]
     foreach s {A B} {
         for {set f 0} {$f < $nf} {incr f} {
-            lappend lines "XM$s$f D$s G$s S$s B$s $model w=$w l=$l"
+            lassign [expr {$diode && $f >= $nf / 2 ? "K$s K$s" : "D$s G$s"}] drain gate
+            set k [expr {$f % $fingers}]
+            set drain_strip [prim::strip $strips [expr {$k % 2 ? $k : $k + 1}]]
+            set source_strip [prim::strip $strips [expr {$k % 2 ? $k + 1 : $k}]]
+            lappend lines "XM$s$f $drain $gate S$s B$s $model w=$w l=$l [prim::junctions $w $drain_strip $source_strip]"
         }
         for {set i 1} {$i <= $inputs} {incr i} {
             lappend lines {*}[prim::rmos_lines RI$s$i p $rmos_w $rmos_l $rmos_stack [list I$s$i B$s B$s]]
@@ -317,10 +333,10 @@ proc prim::bdpair_lines {p} {
 }
 
 proc prim::bdpair {name given} {
-    set defaults {type p w 4 l 1 nf 2 inputs 3 cb 0.5 rmos_w 0.42 rmos_l 4 rmos_stack 2}
+    set defaults {type p w 4 l 1 nf 2 inputs 3 cb 0.5 rmos_w 0.42 rmos_l 4 rmos_stack 2 diode 0}
     set p [prim::bdpair_check [prim::params bdpair $defaults $given]]
     return [list \
         draw [list prim::draw_bdpair $p] \
-        ports [prim::bdpair_ports [dict get $p type] [dict get $p inputs]] \
+        ports [prim::bdpair_ports [dict get $p type] [dict get $p inputs] [dict get $p diode]] \
         body [prim::bdpair_lines $p]]
 }

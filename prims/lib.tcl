@@ -98,3 +98,22 @@ proc prim::mim_side {c_ff} {
     }
     return [format %.2f $side]
 }
+
+# drain and source junctions of a device on diffusion strips {width devices},
+# each strip split evenly among the devices on it and counted with its whole
+# outline as perimeter, as Magic's extraction counts it
+proc prim::junctions {w drain source} {
+    set figures {}
+    foreach strip [list $drain $source] {
+        lassign $strip width devices
+        lappend figures [expr {$w * $width / $devices}] [expr {2.0 * ($w + $width) / $devices}]
+    }
+    lassign $figures ad pd as ps
+    return [format "ad=%.6g as=%.6g pd=%.6g ps=%.6g" $ad $as $pd $ps]
+}
+
+# strip k of a row of strip widths with a gate between each two
+proc prim::strip {widths k} {
+    set devices [expr {($k > 0) + ($k < [llength $widths] - 1)}]
+    return [list [lindex $widths $k] $devices]
+}

@@ -283,6 +283,13 @@ proc prim::mirror_lines {p} {
     set model [prim::model $type]
     set lines {}
     foreach tokens [prim::mirror_rows $p] {
+        # nodes and gates alternate, so gate i lies between strips (i - 1) / 2 and (i + 1) / 2
+        set widths {}
+        foreach token $tokens {
+            if {[lindex $token 0] eq "node"} {
+                lappend widths [lindex $token 2]
+            }
+        }
         foreach token $tokens i [lsearch -all $tokens *] {
             lassign $token kind net length name
             if {$kind ne "gate"} {
@@ -292,12 +299,14 @@ proc prim::mirror_lines {p} {
             set b [lindex $tokens $i+1 1]
             set a [expr {$a eq "X" ? "S" : $a}]
             set b [expr {$b eq "X" ? "S" : $b}]
+            set strip_a [prim::strip $widths [expr {($i - 1) / 2}]]
+            set strip_b [prim::strip $widths [expr {($i + 1) / 2}]]
             if {$a eq "S" || [string match D* $b]} {
-                lassign [list $b $a] drain source
+                lassign [list $b $a $strip_b $strip_a] drain source drain_strip source_strip
             } else {
-                lassign [list $a $b] drain source
+                lassign [list $a $b $strip_a $strip_b] drain source drain_strip source_strip
             }
-            lappend lines "$name $drain $net $source WELL $model w=$w l=$length"
+            lappend lines "$name $drain $net $source WELL $model w=$w l=$length [prim::junctions $w $drain_strip $source_strip]"
         }
     }
     return $lines

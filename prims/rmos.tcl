@@ -96,19 +96,31 @@ proc prim::draw_rmos {type w l stack nets} {
     return [list 0 $t0 $length $top]
 }
 
+# strip widths along the chain as draw_rmos draws it, 0.35 um on odd nodes
+proc prim::rmos_strips {stack} {
+    set widths {}
+    for {set i 0} {$i <= 2 * $stack} {incr i} {
+        lappend widths [expr {$i % 2 ? 0.35 : 0.36}]
+    }
+    return $widths
+}
+
 proc prim::rmos_lines {prefix type w l stack nets} {
     lassign $nets na nb nwell
     set model [prim::model $type]
     set count [expr {2 * $stack}]
+    set strips [prim::rmos_strips $stack]
     set lines {}
     for {set i 0} {$i < $count} {incr i} {
         set left [expr {$i == 0 ? $na : "${prefix}n$i"}]
         set i1 [expr {$i + 1}]
         set right [expr {$i1 == $count ? $nb : "${prefix}n$i1"}]
+        set left_strip [prim::strip $strips $i]
+        set right_strip [prim::strip $strips $i1]
         if {$i % 2 == 0} {
-            lappend lines "X${prefix}_$i $right $left $left $nwell $model w=$w l=$l"
+            lappend lines "X${prefix}_$i $right $left $left $nwell $model w=$w l=$l [prim::junctions $w $right_strip $left_strip]"
         } else {
-            lappend lines "X${prefix}_$i $left $right $right $nwell $model w=$w l=$l"
+            lappend lines "X${prefix}_$i $left $right $right $nwell $model w=$w l=$l [prim::junctions $w $left_strip $right_strip]"
         }
     }
     return $lines

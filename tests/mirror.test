@@ -132,11 +132,12 @@ foreach params {
 
 test mirror-terminals {a self-cascode 1:2 in one row has its devices on the right nets} {
     set model sky130_fd_pr__nfet_01v8_lvt
+    set junction { ad=\S+ as=\S+ pd=\S+ ps=\S+}
     set patterns [list \
-        bottom "^XB(\\d+_\\d+_\\d) N\\1 G S WELL $model w=1 l=2\$" \
-        top "^XT((\\d+)_\\d+_\\d) D\\2 G N\\1 WELL $model w=1 l=0.5\$" \
-        dummy_bottom "^XDB(0_\[LR\]0) ND\\1 S S WELL $model w=1 l=2\$" \
-        dummy_top "^XDT(0_\[LR\]0) ND\\1 S S WELL $model w=1 l=0.5\$"]
+        bottom "^XB(\\d+_\\d+_\\d) N\\1 G S WELL $model w=1 l=2$junction\$" \
+        top "^XT((\\d+)_\\d+_\\d) D\\2 G N\\1 WELL $model w=1 l=0.5$junction\$" \
+        dummy_bottom "^XDB(0_\[LR\]0) ND\\1 S S WELL $model w=1 l=2$junction\$" \
+        dummy_top "^XDT(0_\[LR\]0) ND\\1 S S WELL $model w=1 l=0.5$junction\$"]
     set tally {}
     foreach line [dict get [prim::mirror m {type n l 0.5 cascode 2 ratios {1 2} rows 1}] body] {
         set kind other
@@ -165,16 +166,16 @@ test mirror-internal-nodes {each internal node joins exactly one bottom and one 
 test mirror-plain-lines {a plain 1:1 mirror has its drains, shared gate and source} {
     dict get [prim::mirror m {ratios {1 1} rows 1}] body
 } [list \
-    {XDM0_L0 S S S WELL sky130_fd_pr__pfet_01v8_lvt w=1 l=1} \
-    {XM0_0_0 D0 G S WELL sky130_fd_pr__pfet_01v8_lvt w=1 l=1} \
-    {XM0_0_1 D0 G S WELL sky130_fd_pr__pfet_01v8_lvt w=1 l=1} \
-    {XM1_0_0 D1 G S WELL sky130_fd_pr__pfet_01v8_lvt w=1 l=1} \
-    {XM1_0_1 D1 G S WELL sky130_fd_pr__pfet_01v8_lvt w=1 l=1} \
-    {XM1_1_0 D1 G S WELL sky130_fd_pr__pfet_01v8_lvt w=1 l=1} \
-    {XM1_1_1 D1 G S WELL sky130_fd_pr__pfet_01v8_lvt w=1 l=1} \
-    {XM0_1_0 D0 G S WELL sky130_fd_pr__pfet_01v8_lvt w=1 l=1} \
-    {XM0_1_1 D0 G S WELL sky130_fd_pr__pfet_01v8_lvt w=1 l=1} \
-    {XDM0_R0 S S S WELL sky130_fd_pr__pfet_01v8_lvt w=1 l=1}]
+    {XDM0_L0 S S S WELL sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.2 as=0.4 pd=1.4 ps=2.8} \
+    {XM0_0_0 D0 G S WELL sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.2 as=0.2 pd=1.4 ps=1.4} \
+    {XM0_0_1 D0 G S WELL sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.2 as=0.2 pd=1.4 ps=1.4} \
+    {XM1_0_0 D1 G S WELL sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.2 as=0.2 pd=1.4 ps=1.4} \
+    {XM1_0_1 D1 G S WELL sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.2 as=0.2 pd=1.4 ps=1.4} \
+    {XM1_1_0 D1 G S WELL sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.2 as=0.2 pd=1.4 ps=1.4} \
+    {XM1_1_1 D1 G S WELL sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.2 as=0.2 pd=1.4 ps=1.4} \
+    {XM0_1_0 D0 G S WELL sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.2 as=0.2 pd=1.4 ps=1.4} \
+    {XM0_1_1 D0 G S WELL sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.2 as=0.2 pd=1.4 ps=1.4} \
+    {XDM0_R0 S S S WELL sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.4 as=0.2 pd=2.8 ps=1.4}]
 
 test mirror-ports {one drain port for every ratio entry, then G, S and WELL} {
     dict get [prim::mirror m {ratios {1 1 2}}] ports

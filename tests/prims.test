@@ -152,6 +152,31 @@ test mim-centroid {the 2x2 interleave is common-centroid} {
     }
 } {{1 1} {1 1}}
 
+# junctions: strips of 0.36 um (R_MOS ends), 0.35 um (R_MOS drains) and
+# 0.4 um (pair), each split among the devices on it, perimeter all round
+proc junctions {lines} {
+    lmap line $lines {
+        lindex [regexp -inline {ad=\S+ as=\S+ pd=\S+ ps=\S+} $line] 0
+    }
+}
+
+test rmos-junctions {an R_MOS pair shares its 0.35 um drain and owns its 0.36 um ends} {
+    junctions [dict get [prim::rmos r {w 0.42 stack 1}] body]
+} {{ad=0.0735 as=0.1512 pd=0.77 ps=1.56} {ad=0.0735 as=0.1512 pd=0.77 ps=1.56}}
+
+test pair-junctions-odd {three nfet fingers own the outer strips and share the inner ones} {
+    junctions [lsearch -all -inline [dict get [prim::bdpair b {type n w 4 nf 3 inputs 1}] body] XMA*]
+} {{ad=0.8 as=1.6 pd=4.4 ps=8.8} {ad=0.8 as=0.8 pd=4.4 ps=4.4} {ad=1.6 as=0.8 pd=8.8 ps=4.4}}
+
+test pair-junctions-total {the junction areas of a side add up to its drawn diffusion} {
+    set sum 0.0
+    foreach line [lsearch -all -inline [dict get [prim::bdpair b {type p w 2 nf 4 inputs 1}] body] XMA*] {
+        regexp {ad=(\S+) as=(\S+)} $line -> drain source
+        set sum [expr {$sum + $drain + $source}]
+    }
+    format %.3f $sum
+} 4.800
+
 test sweep-in-signoff {every sweep point is a cell of the signoff configuration} {
     set in [open [file join $root signoff primitives.toml]]
     set text [read $in]

@@ -74,16 +74,49 @@ test eq8-k-zero {a degeneration ratio of zero is refused} -body {
     sizing::ta_gm 0.25 0 5e-9 1.3 27
 } -returnCodes error -match glob -result {*k must be a positive number*}
 
+# figures of one run, each gds its own value
+proc run_figures {args} {
+    set f {}
+    set gds 1
+    foreach role {m1a m2a m3 m5 m7 m9 m12 m13 m15 m16} {
+        dict set f ${role}_gm 100e-9
+        dict set f ${role}_gmbs 30e-9
+        dict set f ${role}_gds [expr {$gds * 1e-9}]
+        dict set f ${role}_id 5e-9
+        incr gds
+    }
+    dict set f m9_gm 40e-9
+    dict set f m7_gm 40e-9
+    foreach {key value} {ta_gm 130e-9 ta_gmbs 42e-9 ta_gds 8e-9 ta_id 5e-9 beta_f0 0.3 c_div 0.35e-12
+        gm_ta 26e-9 gm_ta_fast 80e-9 gout_n 0.1e-9 gout_p 0.2e-9 beta_dc 0.1 beta_dc_alt 0.1 g_div 2e-12 g_div_alt 2e-12
+        follow_hz 5e3 follow_fast 36e3} {
+        dict set f $key $value
+    }
+    return [dict merge $f $args]
+}
+
 # equations 5 and 6
 test ppf-hand {PPF ratios by hand, gds terms in the denominator} {
     list [format %.4f [sizing::ppf_lower 50e-9 100e-9 1e-9 2e-9 3e-9]] \
         [format %.4f [sizing::ppf_upper 60e-9 100e-9 4e-9 0 0]]
 } {0.4717 0.5769}
 
+# every gds differs, so a gds taken from the wrong device moves the fifth digit:
+# m1 = 40 / (100 + gds5 4 + gds1a 1 + gds9 6), m2 = 40 / (100 + gds2a 2 + gds3 3 + gds7 5)
+test ppf-nodes {m1 from the conductances at da and m2 from those at ka} {
+    set d [sizing::ddta [run_figures] 27]
+    list [format %.5f [dict get $d m1]] [format %.5f [dict get $d m2]]
+} {0.36036 0.36364}
+
 # equation 4: 1/3 x (80 / 2) x (700 / 14) x 4 = 2666.7
 test eq4-hand {open-loop gain by hand with m1 = m2 = 0.5} {
     format %.1f [sizing::dda_gain [expr {1.0 / 3}] 40e-9 1e-9 1e-9 700e-9 7e-9 7e-9 0.5 0.5]
 } 2666.7
+
+# 2 x 25 nS / (0.5 x 0.5)
+test eq4-stage-hand {first-stage transconductance by hand} {
+    format %.1f [expr {1e9 * [sizing::stage_gm 25e-9 0.5 0.5]}]
+} 200.0
 
 test eq4-m1-one {m1 of 1.0 is refused} -body {
     sizing::dda_gain 0.3 40e-9 1e-9 1e-9 700e-9 7e-9 7e-9 1.0 0.5
@@ -100,6 +133,52 @@ test eq4-m2-one {m2 of 1.0 is refused} -body {
 test eq4-m1-negative {a negative m1 is refused} -body {
     sizing::dda_gain 0.3 40e-9 1e-9 1e-9 700e-9 7e-9 7e-9 -0.01 0.5
 } -returnCodes error -match glob -result {*m1 of -0.01*}
+
+# Cc rule: 2 x 1/3 x 200 nS x 10 pF / 700 nS = 1.905 pF
+test cc-min-hand {least Cc by hand} {
+    format %.3f [expr {1e12 * [sizing::cc_min [expr {1.0 / 3}] 200e-9 10e-12 700e-9]}]
+} 1.905
+
+test cc-check-under {a Cc just below the least value of one point stops the script, either order} {
+    set rows [list {corner tt vdd 0.5 cc_min_pf 1.9} {corner ff vdd 0.5 cc_min_pf 2.001}]
+    list [catch {sizing::check_cc $rows 2e-12} first] [catch {sizing::check_cc [lreverse $rows] 2e-12} second] \
+        [string match "*below the 2.001 pF that about 60 degrees needs at ff 0.50 V" $first] [expr {$first eq $second}]
+} {1 1 1 1}
+
+test cc-check-over {a Cc just above the least value of every point passes} {
+    sizing::check_cc [list {corner tt vdd 0.5 cc_min_pf 1.999} {corner ff vdd 0.5 cc_min_pf 1.9}] 2e-12
+} {}
+
+test cc-min-no-load {a load that is not positive is refused} -body {
+    sizing::cc_min 0.3 200e-9 0 700e-9
+} -returnCodes error -match glob -result {*load capacitance must be a positive number*}
+
+# fast bias: 36 kHz x 2 pi x 0.67 pF / 80 nS = 1.894
+test fast-hand {follower bandwidth over the Z loop's crossover by hand} {
+    format %.3f [sizing::fast_ratio 36e3 80e-9 0.67e-12]
+} 1.894
+
+test fast-no-cz {a C_Z of zero is refused} -body {
+    sizing::fast_ratio 36e3 80e-9 0
+} -returnCodes error -match glob -result {*C_Z*}
+
+test fast-no-bandwidth {a follower bandwidth of zero is refused} -body {
+    sizing::fast_ratio 0 80e-9 0.67e-12
+} -returnCodes error -match glob -result {*follower bandwidth*}
+
+test fast-pass {the least ratio at or above the margin passes, either order} -body {
+    list [sizing::check_fast [list {corner tt vdd 0.5 fast_ratio 1.9} {corner ss vdd 0.5 fast_ratio 1.5}] {ibias 5e-9 ibias_fast 50e-9}] \
+        [sizing::check_fast [list {corner ss vdd 0.5 fast_ratio 1.5} {corner tt vdd 0.5 fast_ratio 1.9}] {ibias 5e-9 ibias_fast 50e-9}]
+} -match glob -output "*at ss 0.5 V\n*at ss 0.5 V\n" -result {1.5 1.5}
+
+test fast-short {a ratio just below the margin at one point prints a miss, either order} -body {
+    list [sizing::check_fast [list {corner tt vdd 0.5 fast_ratio 1.9} {corner ff vdd 0.45 fast_ratio 1.499}] {ibias 5e-9 ibias_fast 50e-9}] \
+        [sizing::check_fast [list {corner ff vdd 0.45 fast_ratio 1.499} {corner tt vdd 0.5 fast_ratio 1.9}] {ibias 5e-9 ibias_fast 50e-9}]
+} -match glob -output "*at ff 0.45 V\nsizing: miss: the follower at ibias_fast is 1.499 x the Z loop's crossover at ff 0.45 V, below 1.50\n*at ff 0.45 V\nsizing: miss: *below 1.50\n" -result {1.499 1.499}
+
+test fast-none {no point to hold the fast bias to is an error} -body {
+    sizing::check_fast {} {ibias 5e-9 ibias_fast 50e-9}
+} -returnCodes error -result {sizing: no point to hold the fast bias to}
 
 # losses
 test lp-lossless {no losses give gm1/gm3, either way round} {
@@ -164,23 +243,6 @@ test extremes-empty {no rows is an error} -body {
 } -returnCodes error -match glob -result {*no rows*}
 
 # worse of two solver settings
-proc run_figures {args} {
-    set f {}
-    foreach role {m1 m2 m3 m5 m7 m9 m12 m13 m15 m16} {
-        dict set f dda_${role}_gm 100e-9
-        dict set f dda_${role}_gmbs 30e-9
-        dict set f dda_${role}_gds 1e-9
-        dict set f dda_${role}_id 5e-9
-    }
-    dict set f dda_m9_gm 40e-9
-    dict set f dda_m7_gm 40e-9
-    foreach {key value} {ta_gm 130e-9 ta_gmbs 42e-9 ta_gds 8e-9 ta_id 5e-9 beta_f0 0.3 c_div 0.35e-12
-        gm_ta 26e-9 gout_n 0.1e-9 gout_p 0.2e-9 beta_dc 0.1 beta_dc_alt 0.1 g_div 2e-12 g_div_alt 2e-12} {
-        dict set f $key $value
-    }
-    return [dict merge $f $args]
-}
-
 test worse-beta-first {the lower DC divider gain is taken when the first setting reads lower} {
     dict get [sizing::ddta [run_figures beta_dc 0.05 beta_dc_alt 0.12] 27] beta_dc
 } 0.05
@@ -195,8 +257,12 @@ test worse-load-both {the larger divider load is taken in both orders} {
 } {3e-12 3e-12}
 
 test ddta-latch {figures that put m1 at 1 or more stop the script} -body {
-    sizing::ddta [run_figures dda_m9_gm 110e-9] 27
+    sizing::ddta [run_figures m9_gm 120e-9] 27
 } -returnCodes error -match glob -result {*m1 of * is outside 0 to 1*}
+
+test ddta-latch-upper {figures that put m2 at 1 or more stop the script} -body {
+    sizing::ddta [run_figures m7_gm 110e-9] 27
+} -returnCodes error -match glob -result {*m2 of * is outside 0 to 1*}
 
 # corners of the locked limits
 test corners-locked {the locked limits give five corners and the 0.45 V supply} {
@@ -236,7 +302,7 @@ test corners-missing-file {a missing limits file is refused} -body {
 
 # ngspice output
 set run_text [read_file [file join $cases tt_run.out]]
-set run_names [sizing::figure_names [lmap r {m1 m2 m7 m5 m9 m3 m16 m15 m12 m13} {string cat dda_ $r}]]
+set run_names [sizing::figure_names]
 
 proc with_value {text name value} {
     regsub -line "^fig $name = .*\$" $text "fig $name = $value"
@@ -244,14 +310,14 @@ proc with_value {text name value} {
 
 test figures-whole {a whole run gives every figure} {
     dict get [sizing::figures $run_text $run_names] gm_ta
-} 2.61949E-08
+} 2.62051E-08
 
 test figures-truncated {a run cut short is refused} -body {
     sizing::figures [join [lrange [split $run_text \n] 0 end-5] \n] $run_names
 } -returnCodes error -match glob -result {*ngspice printed no*}
 
 test figures-garbled {a garbled value is refused} -body {
-    sizing::figures [with_value $run_text gm_ta "2.61.948E-08"] $run_names
+    sizing::figures [with_value $run_text gm_ta "2.61.923E-08"] $run_names
 } -returnCodes error -match glob -result {*gm_ta is not a number*}
 
 test figures-empty-value {a figure that ngspice could not compute is refused} -body {
@@ -276,6 +342,120 @@ test run-failing {a deck that ngspice cannot read stops the run} -body {
     sizing::run [list [list $dir {x}]] 1
 } -returnCodes error -match glob -result {*ngspice failed in*} -cleanup {
     removeDirectory badrun
+}
+
+# the schematic's netlist written afresh, and changed copies of it
+proc table {} {
+    source [file join $::root design table.tcl]
+    return $design
+}
+
+proc check_netlist {path} {
+    set design [table]
+    sizing::check_netlist $path [dict get $design dda] [dict get $design divider]
+}
+
+set netlist_dir [makeDirectory sizing_netlist]
+set fresh [file join $netlist_dir midda.spice]
+set netlist_status [catch {exec [info nameofexecutable] [file join $root xschem netlist.tcl] [file join $root xschem midda.sch] \
+    [file join $root build prims] $fresh 2>@1} netlist_log]
+
+proc changed {args} {
+    global fresh netlist_dir netlist_status netlist_log
+    if {$netlist_status} {
+        error "netlist.tcl failed: $netlist_log"
+    }
+    set text [read_file $fresh]
+    foreach {from to} $args {
+        if {![regsub -line -- $from $text $to text]} {
+            error "the case edit '$from' matches nothing"
+        }
+    }
+    write_file [file join $netlist_dir case.spice] $text
+}
+
+test netlist-schematic {the schematic's netlist holds exactly the table's devices} -body {
+    if {$netlist_status} {
+        error "netlist.tcl failed: $netlist_log"
+    }
+    check_netlist $fresh
+} -result 30
+
+test netlist-width {a changed width names its device} -body {
+    check_netlist [changed {^(XM9 .*) W=4 nf=1} {\1 W=5 nf=1}]
+} -returnCodes error -match glob -result {*XM9 has w 5, the table 4}
+
+test netlist-missing {a missing device is named} -body {
+    check_netlist [changed {^XM10 .*\n\+.*\n} {}]
+} -returnCodes error -match glob -result {*has no XM10 of the device table}
+
+test netlist-extra {a device that the table lacks is named} -body {
+    check_netlist [changed {^(XM3 )} "XM99 da db VSS VSS sky130_fd_pr__nfet_01v8_lvt L=3 W=4 nf=1 m=1\n\\1"]
+} -returnCodes error -match glob -result {*holds XM99 (n), which the device table lacks}
+
+test netlist-first {of two changed devices the first of the table is named, either way round} {
+    set first [catch {check_netlist [changed {^(XM9 .*) W=4 nf=1} {\1 W=5 nf=1} {^(XM3 .*) W=16 nf=1} {\1 W=17 nf=1}]} one]
+    set second [catch {check_netlist [changed {^(XM3 .*) W=16 nf=1} {\1 W=17 nf=1} {^(XM9 .*) W=4 nf=1} {\1 W=5 nf=1}]} two]
+    list $first $second [string match {*XM3 has w 17, the table 16} $one] [expr {$one eq $two}]
+} {1 1 1 1}
+
+test netlist-net {a device on another net is named} -body {
+    check_netlist [changed {^XM9 da db } {XM9 da da }]
+} -returnCodes error -match glob -result {*XM9 has nets da da vss vss, the table da db vss vss}
+
+test netlist-finger {a changed finger inside the pair is named} -body {
+    check_netlist [changed {^(XMA1 .*) w=4 } {\1 w=5 }]
+} -returnCodes error -match glob -result {*XPAIR.XMA1 has w 5, the table 4}
+
+test netlist-m {a changed m is named, and a mult that differs from m} {
+    list [catch {check_netlist [changed {^(XM5 .*\n\+.*) mult=2 m=2} {\1 mult=3 m=3}]} one] $one \
+        [catch {check_netlist [changed {^(XM5 .*\n\+.*) mult=2 m=2} {\1 mult=3 m=2}]} two] $two
+} {1 {sizing: XM5 has m 3, the table 2} 1 {sizing: XM5 has mult 3 but m 2}}
+
+test netlist-divider {a pair short of one R_MOS device is refused} -body {
+    check_netlist [changed {^XRIB3_3 .*\n} {}]
+} -returnCodes error -match glob -result {*the pair holds 23 R_MOS devices and 6 C_B units, the divider 24 and 6}
+
+test netlist-pair-nodes {a pair instance short of a node is refused} -body {
+    check_netlist [changed {bulk_p VSS bdpair_p_n3_d4x6} {bulk_p bdpair_p_n3_d4x6}]
+} -returnCodes error -match glob -result {*XPAIR has 16 nodes, bdpair_p_n3_d4x6 has 17 ports}
+
+test netlist-ports {a cell with other ports is refused} -body {
+    check_netlist [changed {^(\.subckt midda .*) W IBIAS$} {\1 IBIAS W}]
+} -returnCodes error -match glob -result {*midda has ports * ibias w, the table * w ibias}
+
+test netlist-no-cell {a netlist without the cell is refused} -body {
+    check_netlist [changed {^\.subckt midda } {.subckt other }]
+} -returnCodes error -match glob -result {*holds no .subckt midda}
+
+test netlist-no-file {a missing netlist is refused} -body {
+    check_netlist [file join $netlist_dir nothing.spice]
+} -returnCodes error -match glob -result {*no netlist * (make netlists writes it)}
+
+# an operating point without a solution: the B source draws current out of
+# a at every voltage, and a transient would end on the capacitor's ramp
+set no_op {"no solution" "Ba a 0 i = 1m + 0.5m * tanh(v(a))" "Ca a 0 1n"}
+set no_op_probe {op "let x = v(a)" {echo "fig x = $&x"} .endc .end}
+
+test op-no-convergence {an operating point that does not converge stops the run} -body {
+    set dir [makeDirectory noop]
+    sizing::folder $dir [join [concat $no_op [sizing::solver_lines] $no_op_probe] \n]
+    sizing::run [list [list $dir {x}]] 1
+} -returnCodes error -match glob -result {*ngspice failed in*operating point could not be simulated*} -cleanup {
+    removeDirectory noop
+}
+
+test op-fallback {without the solver lines ngspice takes the transient's end for the operating point} -body {
+    set dir [makeDirectory fallback]
+    sizing::folder $dir [join [concat $no_op .control $no_op_probe] \n]
+    set here [pwd]
+    cd $dir
+    set log [exec ngspice -b deck.sp 2>@1]
+    cd $here
+    list [string match "*Transient op finished successfully*" $log] [regexp -line {^fig x = (\S+)$} $log - x] [expr {$x < -1}]
+} -result {1 1 1} -cleanup {
+    cd $here
+    removeDirectory fallback
 }
 
 # junction geometry against the kit's extraction of the 4/1 pfet of the
@@ -361,5 +541,19 @@ test predictions-eq8 {equation 8 and the simulated stage agree within 15 % at ev
     set off
 } {}
 
+test predictions-fast-bias {the committed predictions give the follower at the fast bias at every point} -body {
+    set rows [predictions]
+    expr {[llength $rows] == 10 && [sizing::check_fast $rows [dict get [table] dda]] > 0}
+} -match glob -output "sizing: ibias_fast 30 nA *" -result 1
+
+test predictions-cc {the table's Cc is at least the least Cc of every point} {
+    sizing::check_cc [predictions] [dict get [table] dda cc]
+} {}
+
+test predictions-ppf {m1 and m2 stay below 1 at every point} {
+    lmap row [predictions] {expr {[dict get $row m1] < 1 && [dict get $row m2] < 1}}
+} {1 1 1 1 1 1 1 1 1 1}
+
 removeDirectory limits
+removeDirectory sizing_netlist
 cleanupTests

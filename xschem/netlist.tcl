@@ -1,0 +1,152 @@
+proc fail {message} {
+    puts stderr "netlist: $message"
+    exit 1
+}
+
+proc slurp {path} {
+    set in [open $path]
+    set text [read $in]
+    close $in
+    return $text
+}
+
+# SPICE cards with their continuation lines joined
+proc cards {text} {
+    set cards {}
+    foreach line [split $text \n] {
+        if {[string index $line 0] eq "+" && [llength $cards]} {
+            lset cards end "[lindex $cards end] [string range $line 1 end]"
+        } else {
+            lappend cards $line
+        }
+    }
+    return $cards
+}
+
+# words of a card, with quoted and braced expressions as one word
+proc words {card} {
+    regsub -all {'[^']*'} $card {''} card
+    regsub -all {\{[^\}]*\}} $card {{}} card
+    return [regexp -all -inline {\S+} $card]
+}
+
+proc subckt_ports {text name} {
+    foreach card [cards $text] {
+        set words [words $card]
+        if {[string equal -nocase [lindex $words 0] .subckt] && [string equal -nocase [lindex $words 1] $name]} {
+            return [lsearch -all -inline -not [lrange $words 2 end] *=*]
+        }
+    }
+    return -1
+}
+
+if {[llength $argv] != 3} {
+    fail "usage: tclsh netlist.tcl SCHEMATIC PRIMITIVE_DIR OUTPUT"
+}
+lassign $argv schematic prims output
+set here [file dirname [file normalize [info script]]]
+set cell [file rootname [file tail $schematic]]
+
+# tools and kit
+if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} {
+    fail "PDK_ROOT is not set"
+}
+if {![file isdirectory [file join $env(PDK_ROOT) sky130A libs.tech xschem sky130_fd_pr]]} {
+    fail "no sky130A xschem symbols under $env(PDK_ROOT)"
+}
+if {[auto_execok xschem] eq ""} {
+    fail "xschem is not on PATH"
+}
+if {![file readable $schematic]} {
+    fail "no schematic $schematic"
+}
+
+# xschem writes the cell as a .subckt into its own folder
+set work [file join [file dirname $output] work $cell]
+file delete -force $work
+file mkdir $work
+set raw [file join $work $cell.spice]
+set out [file join $work xschem.out]
+set log [file join $work xschem.log]
+set command [list xschem -n -s -q -x -l [file normalize $log] --rcfile [file join $here xschemrc] \
+    -o [file normalize $work] -N $cell.spice [file normalize $schematic]]
+if {[auto_execok timeout] ne ""} {
+    set command [linsert $command 0 timeout 300]
+}
+file delete $output
+
+# xschem keeps its state in HOME/.xschem and crashes without HOME, so it gets the run folder
+set env(HOME) [file normalize $work]
+if {[catch {exec {*}$command >& $out < /dev/null} result options]} {
+    set code [lindex [dict get $options -errorcode] end]
+
+    # xschem puts its reasons (undriven or open nets) in its log only
+    if {[file exists $out]} {
+        puts -nonewline stderr [slurp $out]
+    }
+    if {[file exists $log]} {
+        foreach line [split [slurp $log] \n] {
+            if {[regexp {^(Error|Warning)} $line]} {
+                puts stderr "xschem: $line"
+            }
+        }
+    }
+    if {$code == 124} {
+        fail "xschem timed out on $schematic after 300 s"
+    }
+    fail "xschem failed on $schematic (exit $code)"
+}
+if {![file exists $raw] || [file size $raw] == 0} {
+    fail "xschem wrote no netlist for $schematic"
+}
+set text [slurp $raw]
+if {[subckt_ports $text $cell] eq -1} {
+    fail "xschem's netlist of $schematic has no .subckt $cell"
+}
+
+# primitives the cell instantiates follow it, each checked against its instances
+set appended {}
+foreach card [cards $text] {
+    if {![string match -nocase x* $card]} {
+        continue
+    }
+    set words [words $card]
+    set nodes [lsearch -all -inline -not [lrange $words 1 end] *=*]
+    set name [lindex $nodes end]
+    set nodes [lrange $nodes 0 end-1]
+    if {[string match sky130_fd_pr__* $name]} {
+        continue
+    }
+    set file [file join $prims $name.spice]
+    if {![file exists $file]} {
+        if {[subckt_ports $text $name] eq -1} {
+            fail "[lindex $words 0] instantiates $name, which is neither in xschem's netlist nor in $prims"
+        }
+        continue
+    }
+    if {[subckt_ports $text $name] ne -1} {
+        fail "$name is defined by xschem and by $file"
+    }
+    if {![dict exists $appended $name]} {
+        dict set appended $name [slurp $file]
+    }
+    set ports [subckt_ports [dict get $appended $name] $name]
+    if {$ports eq -1} {
+        fail "$file holds no .subckt $name"
+    }
+    if {[llength $ports] != [llength $nodes]} {
+        fail "[lindex $words 0] has [llength $nodes] nodes, $name has [llength $ports] ports"
+    }
+}
+
+set temporary $output.part
+file mkdir [file dirname $output]
+set channel [open $temporary w]
+puts -nonewline $channel $text
+dict for {name body} $appended {
+    puts $channel ""
+    puts -nonewline $channel $body
+}
+close $channel
+file rename -force $temporary $output
+puts "netlist: $output, [dict size $appended] primitive(s) appended"

@@ -1,7 +1,7 @@
 CI budget
 =========
 
-``.ci/run`` calls ``make test`` and then prints ``signoff/pending``. CI must end within 60 minutes, and the target is 45 minutes on two cores. The times below were measured on 2026-12-24 on this machine with ``JOBS=2``, the stages run one after another from an empty ``build/`` under ``taskset -c 0,1``.
+``.ci/run`` calls ``make test`` and then prints ``signoff/pending``. CI must end within 60 minutes, and the target is 45 minutes on two cores. The times below were measured on 2026-12-25 on this machine with ``JOBS=2``, the stages run one after another in a clean clone from an empty ``build/`` under ``taskset -c 0,1``.
 
 .. list-table::
    :header-rows: 1
@@ -9,23 +9,23 @@ CI budget
    * - stage
      - command
      - time on two cores
-   * - primitive layouts, GDS and netlists (27 cells)
+   * - primitive layouts, GDS and netlists (28 cells) and the MI-DDA netlist from xschem
      - ``make layout``
-     - 2.1 s
-   * - tcltest suites (213 cases, Magic and ngspice runs included)
+     - 1.9 s
+   * - tcltest suites (359 cases, Magic, ngspice, xschem and ``signoff sim`` runs included)
      - ``make unit``
-     - 24.5 s
-   * - sizing script (14 operating-point runs) and topology study (114 AC runs), compared with the committed files
+     - 62.8 s
+   * - sizing script (14 runs of the MI-DDA schematic and the MO-TA stage) and topology study (114 AC runs), compared with the committed files
      - ``make check-design``
-     - 35.4 s
+     - 82.6 s
    * - ring LVS stand-in (5 cells)
      - ``make check-ring-lvs``
-     - 0.5 s
-   * - guard-ring rule (27 layouts)
+     - 0.4 s
+   * - guard-ring rule (28 layouts)
      - ``make check-rings``
-     - 6.3 s
-   * - ``signoff run signoff/primitives.toml`` (drc, lvs and pex of 27 cells, 3 benches at 5 corners, the ring_deleted fault)
+     - 6.6 s
+   * - ``signoff run signoff/primitives.toml`` (drc, lvs and pex of 28 cells, 3 benches at 5 corners, the ring_deleted fault) and ``signoff run signoff/ddta.toml`` (6 benches at 5 corners on the MI-DDA schematic, 40 mismatch samples at tt and tt 85 C)
      - ``make signoff-all``
-     - 35.0 s
+     - 357.2 s, of which the DDTA's spec group took 324 s
 
-The stages take about 104 s of the 45 minutes, of which the ring_deleted fault (a copy of the project, rebuilt and checked) takes about 17 s and the design check about 35 s. The plan's estimate for the finished biquad is 90 to 107 CPU minutes, most of it in about 50 transients, so about 43 minutes of the two-core target remain for the DDTA and biquad benches, the four RC extractions and the six fault builds. Each fault copies the project and its build, so a fault's time grows with the build. MIM-heavy cells take longer to extract as they grow (Magic's resistance extraction takes 2 to 3 minutes for 256 MIM units), while the 120-unit ``mimarray_2x40_d`` passes drc, lvs and pex within the times above.
+The stages take about 512 s of the 45 minutes. The DDTA's benches take most of it: every DC figure is read at two solver settings and from two starting points at every corner, and the held transients at ss and tt -20 C run for up to 1280 s of simulated time each. The whole ``.ci/run`` in a clean clone with an empty HOME took 325 s for ``make test`` on six cores. The plan's estimate for the finished biquad is 90 to 107 CPU minutes, most of it in about 50 transients, so about 36 minutes of the two-core target remain for the DDTA variants, the biquad benches, the four RC extractions and the six fault builds. Each fault copies the project and its build, so a fault's time grows with the build. MIM-heavy cells take longer to extract as they grow (Magic's resistance extraction takes 2 to 3 minutes for 256 MIM units), while the 120-unit ``mimarray_2x40_d`` passes drc, lvs and pex within the times above.

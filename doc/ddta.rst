@@ -1,7 +1,7 @@
 MIMO-DDTA
 =========
 
-The DDTA forms Vw = (Vy+1 + Vy+2) - (Vy-1 + Vy-2) at a low-impedance output W and turns Vw into output currents of either sign. It is built from a multiple-input differential difference amplifier (MI-DDA) in unity-gain feedback and a multiple-output transconductor (MO-TA), as in "0.5-V 281-nW Versatile Mixed-Mode Filter Using Multiple-Input/Output Differential Difference Transconductance Amplifiers", Section 2. The MI-DDA is drawn and signed off on its schematic. The MO-TA and the four variants that the biquad instantiates are not built yet.
+The DDTA forms Vw = (Vy+1 + Vy+2) - (Vy-1 + Vy-2) at a low-impedance output W and turns Vw into output currents of either sign. It is built from a multiple-input differential difference amplifier (MI-DDA) in unity-gain feedback and a multiple-output transconductor (MO-TA), as in "0.5-V 281-nW Versatile Mixed-Mode Filter Using Multiple-Input/Output Differential Difference Transconductance Amplifiers", Section 2. The MI-DDA is drawn and held to its rows on the schematic. The MO-TA and the four variants that the biquad instantiates are not built yet.
 
 MI-DDA
 ------
@@ -296,7 +296,7 @@ Levers tried for the offset, each with 20 fixed-seed samples at tt, read at the 
 
 The R_MOS attempts are not taken. The plan fixes the DDTA's R_MOS at two 0.42/4 pairs with its own resistance row, and the pair cell with four 1/8 pairs per input measured 51,130 um2 against 16,023 um2. The schematic keeps the second attempt's direction with a pair of 4/6, whose two-finger islands stay within the 15 um latch-up distance to the tap that 4/8 broke. The lever left is the one the plan names for finding 10, a pseudo-resistor whose value is held by a bias, so that the R_MOS works near zero volts and no longer sets the DC gain of each side.
 
-The slack of 3.70 UT at tt 85 C is that of M15, whose VDS is the VSG of M16. A longer or narrower M16 raises it at the cost of the second pole. The noise stretch row misses at tt 85 C, where the resistive divider passes the R_MOS noise in band.
+The slack of 3.70 UT at tt 85 C is that of M15, whose VDS is the VSG of M16. A longer or narrower M16 raises it at the cost of the second pole. The noise stretch row misses at tt 85 C (393 uV), the corner where the divider is resistive in band.
 
 Crossings
 ~~~~~~~~~

@@ -50,7 +50,7 @@ build/run/guard_rings/%.out: build/prims/%.gds
 
 netlists: build/xschem/midda.spice
 
-build/xschem/%.spice: xschem/%.sch xschem/netlist.tcl xschem/xschemrc $(wildcard xschem/*.sym) build/prims/.built
+build/xschem/%.spice: xschem/%.sch xschem/netlist.tcl xschem/spice.tcl xschem/xschemrc $(wildcard xschem/*.sym) build/prims/.built
 	tclsh xschem/netlist.tcl $< build/prims $@
 
 unit:

@@ -1,3 +1,5 @@
+source [file join [file dirname [file dirname [file normalize [info script]]]] xschem spice.tcl]
+
 namespace eval sizing {
     variable boltzmann_ev 8.617333262e-5
     variable diffusion 0.4
@@ -292,32 +294,12 @@ proc sizing::echo {name expression} {
     return [list "let $name = $expression" "echo \"fig $name = \$&$name\""]
 }
 
-# SPICE cards with their continuation lines joined, comments dropped
-proc sizing::cards {text} {
-    set cards {}
-    foreach line [split $text \n] {
-        if {[string index $line 0] eq "+" && [llength $cards]} {
-            lset cards end "[lindex $cards end] [string range $line 1 end]"
-        } elseif {[string trim $line] ne "" && ![string match {[*]*} [string trim $line]]} {
-            lappend cards $line
-        }
-    }
-    return $cards
-}
-
-# words of a card, with quoted and braced expressions as one word
-proc sizing::words {card} {
-    regsub -all {'[^']*'} $card {''} card
-    regsub -all {\{[^\}]*\}} $card {{}} card
-    return [regexp -all -inline {\S+} $card]
-}
-
 # subcircuits of a netlist: ports and element cards of each, by name
 proc sizing::subckts {text} {
     set subckts {}
     set name {}
-    foreach card [sizing::cards $text] {
-        set words [sizing::words $card]
+    foreach card [spice::cards $text] {
+        set words [spice::words $card]
         set head [string tolower [lindex $words 0]]
         if {$head eq ".subckt"} {
             set name [string tolower [lindex $words 1]]

@@ -3,6 +3,7 @@ namespace import tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 set cases [file join $root tests cases xschem]
 set tclsh [info nameofexecutable]
+source [file join $root xschem spice.tcl]
 set pair bdpair_p_n3_d4x6
 
 proc slurp {path} {
@@ -10,18 +11,6 @@ proc slurp {path} {
     set text [read $in]
     close $in
     return $text
-}
-
-proc cards {text} {
-    set cards {}
-    foreach line [split $text \n] {
-        if {[string index $line 0] eq "+" && [llength $cards]} {
-            lset cards end "[lindex $cards end] [string range $line 1 end]"
-        } else {
-            lappend cards $line
-        }
-    }
-    return $cards
 }
 
 # nodes and model of a card, parameters as a dict with lower-case keys
@@ -39,7 +28,7 @@ proc parse_card {card} {
 proc subckt {text name} {
     set inside 0
     set body {}
-    foreach card [cards $text] {
+    foreach card [spice::cards $text] {
         set first [string tolower [lindex [regexp -all -inline {\S+} $card] 0]]
         if {$first eq ".subckt" && [lindex [regexp -all -inline {\S+} $card] 1] eq $name} {
             set inside 1
@@ -211,7 +200,7 @@ test xschem-cell-ports {the cell's .subckt and symbol have the settled pin order
 test xschem-self-contained {every subcircuit the netlist calls is a kit device or defined in it} -body {
     need_netlist
     set missing {}
-    foreach card [cards $text] {
+    foreach card [spice::cards $text] {
         if {[string match -nocase {.inc*} $card] || [string match -nocase {.lib*} $card]} {
             lappend missing "includes: $card"
         }

@@ -10,29 +10,11 @@ proc slurp {path} {
     return $text
 }
 
-# SPICE cards with their continuation lines joined
-proc cards {text} {
-    set cards {}
-    foreach line [split $text \n] {
-        if {[string index $line 0] eq "+" && [llength $cards]} {
-            lset cards end "[lindex $cards end] [string range $line 1 end]"
-        } else {
-            lappend cards $line
-        }
-    }
-    return $cards
-}
-
-# words of a card, with quoted and braced expressions as one word
-proc words {card} {
-    regsub -all {'[^']*'} $card {''} card
-    regsub -all {\{[^\}]*\}} $card {{}} card
-    return [regexp -all -inline {\S+} $card]
-}
+source [file join [file dirname [file normalize [info script]]] spice.tcl]
 
 proc subckt_ports {text name} {
-    foreach card [cards $text] {
-        set words [words $card]
+    foreach card [spice::cards $text] {
+        set words [spice::words $card]
         if {[string equal -nocase [lindex $words 0] .subckt] && [string equal -nocase [lindex $words 1] $name]} {
             return [lsearch -all -inline -not [lrange $words 2 end] *=*]
         }
@@ -106,11 +88,11 @@ if {[subckt_ports $text $cell] eq -1} {
 
 # primitives the cell instantiates follow it, each checked against its instances
 set appended {}
-foreach card [cards $text] {
+foreach card [spice::cards $text] {
     if {![string match -nocase x* $card]} {
         continue
     }
-    set words [words $card]
+    set words [spice::words $card]
     set nodes [lsearch -all -inline -not [lrange $words 1 end] *=*]
     set name [lindex $nodes end]
     set nodes [lrange $nodes 0 end-1]

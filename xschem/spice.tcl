@@ -1,0 +1,21 @@
+namespace eval spice {}
+
+# SPICE cards with their continuation lines joined, comments and blank lines dropped
+proc spice::cards {text} {
+    set cards {}
+    foreach line [split $text \n] {
+        if {[string index $line 0] eq "+" && [llength $cards]} {
+            lset cards end "[lindex $cards end] [string range $line 1 end]"
+        } elseif {[string trim $line] ne "" && ![string match {[*]*} [string trim $line]]} {
+            lappend cards $line
+        }
+    }
+    return $cards
+}
+
+# words of a card, with quoted and braced expressions as one word
+proc spice::words {card} {
+    regsub -all {'[^']*'} $card {''} card
+    regsub -all {\{[^\}]*\}} $card {{}} card
+    return [regexp -all -inline {\S+} $card]
+}

@@ -13,7 +13,7 @@ Every transistor of a subcircuit carries the junctions of its drawn diffusion as
    * - proc
      - strips
    * - ``prim::bdpair``
-     - 0.4 um, drains on the odd strips of each island
+     - 0.4 um, drains on the odd strips of each island (on the even strips with ``shared 1``)
    * - ``prim::rmos``
      - 0.35 um for the joined drains, 0.36 um for the ends and the gate-tied nodes
    * - ``prim::mirror``
@@ -183,8 +183,16 @@ The R_MOS of the DDTA must hold 4.5 GOhm at every corner, so that 2/(3 R_MOS) st
      - 2.91
      - 3950
      - 1.67
+   * - R_MOS 0.42/2.8 x 2, extracted (GOhm)
+     - 187
+     - 4380
+     - 9.59
+     - 13300
+     - 5.00
 
 The schematic row is from ``signoff sim signoff/primitives.toml divider settling rmos --schematic`` of 2026-12-25, with the junctions that the proc now writes. The junction leakage sets the resistance where the channel is far off (cold and slow). A schematic without junctions read 30100 GOhm at ss and 877000 GOhm at -20 C (run of 2026-12-24). A cut-off pair is 2900 times more resistive at -20 C than at 85 C, so the bulk of a divider takes seconds to settle when cold (about 7.3 TOhm against 1.6 pF, 12 s).
+
+``rmos_p_0p42x2p8_s2`` is sized at the load rule rather than far above it. Two pairs of 0.42/2.8 give 5.00 GOhm at tt 85 C, 11 % above the 4.5 GOhm rule, against 4.58 GOhm for two pairs of 0.42/2.6 and 5.41 GOhm for two of 0.42/3 (proc-written netlists at tt 85 C). Its row of the table is from ``signoff sim`` of the ``rmos`` bench on this cell (``--corner tt,tt_hot,ff`` and ``--corner ss,tt_cold``, signoff 1.6c, 2026-12-25).
 
 Bulk-driven pair
 ----------------
@@ -224,6 +232,10 @@ Horizontal met2 rails run under and over the islands (sources below, drains, gat
      - 0.42, 4, 2
      - as for ``prim::rmos``, type p
      - R_MOS of each input
+   * - shared
+     - 0
+     - 0, 1 (1 needs an even number of fingers on each island)
+     - drains at the island ends, every source strip shared by two fingers
 
 .. list-table::
    :header-rows: 1
@@ -339,6 +351,79 @@ The schematic lacks the wiring capacitance of the bulk, so its in-band gain is u
 
 The in-band gain is 9 % under 1/3 at every corner because of the bulk's own capacitance. At 85 C the forward-biased source-bulk junction loads the bulk as much as the C_B units do at 100 Hz, and the stretch row of 0.30 to 0.34 is missed there.
 
+With ``shared 1`` each island is drawn as D S D ... S D, so that every source strip lies between two gates and serves two fingers, and the drains take the ends of the island. The order of the islands and the diode devices stay as they are, so the pair remains common-centroid. An island needs an even number of fingers (nf a multiple of four for the pfet pair, even for the nfet pair), and any other count is refused. The kit's pfet model takes the sidewall current only from the perimeter that is not along a gate (ps less W), so an inner source strip of a 4 um finger adds 0.4 um of it against 4.8 um for an end strip. The source junction on each bulk therefore shrinks about tenfold, not twofold. The drains take the end strips instead, which matters only where a drain is held above its bulk.
+
+``bdpair_p_n3_d4x6_sh`` is ``bdpair_p_n3_d4x6`` (the MI-DDA's pair) with shared sources and the R_MOS of ``rmos_p_0p42x2p8_s2``. The source junctions below are summed over the device terminals on SA or SB, and are the same in the proc-written and the extracted netlist:
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - source area on each bulk (um2)
+     - source perimeter on each bulk (um)
+     - of it off the gate edges (um)
+     - R_MOS
+   * - bdpair_p_n3_d4x6
+     - 6.40
+     - 35.2
+     - 19.2
+     - 0.42/4 x 2
+   * - bdpair_p_n3_d4x6_sh
+     - 3.20
+     - 17.6
+     - 1.6
+     - 0.42/2.8 x 2
+
+With the bulk held at VCM one side draws 38.2 pA at tt 85 C against 371 pA before (proc-written netlists, sources at VDD, gates and drains at VCM). The divider figures below are from ``signoff sim`` of a copy of the configuration whose divider deck holds the 17-port cell with KA and KB at VCM, at ``--corner tt,tt_hot,ff`` and ``--corner ss,tt_cold`` (extracted netlists, signoff 1.6c, 2026-12-25):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - tt
+     - ss
+     - ff
+     - tt -20 C
+     - tt 85 C
+   * - bulk rise, d4x6 (mV)
+     - 57.6
+     - 144.9 to 146.2
+     - 9.77
+     - 28.0 to 30.4
+     - 105.8
+   * - bulk rise, d4x6_sh (mV)
+     - 11.6
+     - 66.7 to 66.8
+     - 0.78
+     - 3.4 to 7.6
+     - 31.7
+   * - DC gain, d4x6
+     - 0.109
+     - 0.0246 to 0.0291
+     - 0.268
+     - 0.146 to 0.179
+     - 0.061
+   * - DC gain, d4x6_sh
+     - 0.256
+     - 0.0859 to 0.0936
+     - 0.335
+     - 0.284 to 0.344
+     - 0.182
+   * - gain at 100 Hz, d4x6
+     - 0.271
+     - 0.271
+     - 0.270
+     - 0.269
+     - 0.223
+   * - gain at 100 Hz, d4x6_sh
+     - 0.272
+     - 0.271
+     - 0.276
+     - 0.271
+     - 0.240
+
+Most of the gain comes from the shared sources. On the proc-written netlists at tt 85 C, shared sources with the R_MOS of 0.42/4 x 2 give a DC gain of 0.159, and the R_MOS of 0.42/2.8 x 2 without shared sources gives 0.075. At ss the R_MOS is 4.4 TOhm, so even the smaller junction holds the DC gain under 0.1. At ff the DC gain is slightly above 1/3 because a cut-off R_MOS conducts more than in proportion to the voltage across it. Three of them alone on one node give 0.343 for the bench's 10 mV step and 0.334 for a 1 mV step.
+
 Current mirror
 --------------
 
@@ -404,7 +489,7 @@ The subcircuit repeats one instance for every drawn transistor, dummies included
 Sweep
 -----
 
-Every point is a cell of ``signoff/primitives.toml``. The verdicts are those of ``make test`` (signoff 1.6c, run of 2026-12-24), whose last line was ``SIGNOFF OPEN``, open only for the lvs of the ring cells. The last column is the verdict of ``make check-rings`` in the same run.
+Every point is a cell of ``signoff/primitives.toml``. The verdicts are those of ``make test`` (signoff 1.6c, run of 2026-12-24), whose last line was ``SIGNOFF OPEN``, open only for the lvs of the ring cells. The last column is the verdict of ``make check-rings`` in the same run. The rows of ``rmos_p_0p42x2p8_s2``, ``bdpair_p_n3_d4x6`` and ``bdpair_p_n3_d4x6_sh`` are from ``signoff run signoff/primitives.toml --only drc,lvs,pex`` (signoff 1.6c, 2026-12-25, ``SIGNOFF PARTIAL``, open only for the lvs of the ring cells) and ``make check-rings`` of the same day.
 
 .. list-table::
    :header-rows: 1
@@ -468,6 +553,13 @@ Every point is a cell of ``signoff/primitives.toml``. The verdicts are those of 
    * - rmos_p_0p42x4_s2
      - p, 0.42/4, two pairs (the DDTA's)
      - 51.3
+     - pass
+     - pass
+     - pass
+     - clean
+   * - rmos_p_0p42x2p8_s2
+     - p, 0.42/2.8, two pairs (at the load rule)
+     - 37.8
      - pass
      - pass
      - pass
@@ -570,6 +662,20 @@ Every point is a cell of ``signoff/primitives.toml``. The verdicts are those of 
      - pass
      - pass
      - clean
+   * - bdpair_p_n3_d4x6
+     - p, 4/6, nf 4 with diode devices, three inputs, 0.5 pF, R_MOS 0.42/4 x 2 (the MI-DDA's)
+     - 16023
+     - pass
+     - pass
+     - pass
+     - clean
+   * - bdpair_p_n3_d4x6_sh
+     - as bdpair_p_n3_d4x6 with shared sources, R_MOS 0.42/2.8 x 2
+     - 12638
+     - pass
+     - pass
+     - pass
+     - clean
    * - mirror_p_1x1_l1
      - p, 2/1, 1:1
      - 306
@@ -648,7 +754,7 @@ Sign-off
 
 ``signoff/primitives.toml`` lists every sweep point, includes the locked corner set and holds the DDTA's R_MOS to at least 4.5 GOhm at every corner. signoff's lvs fails a cell whose schematic holds no device, and netgen reports such a cell as not checked, so the five ring cells stand open under a ``tool:`` row of ``signoff/pending``. ``make check-ring-lvs`` stands in for them. It extracts each ring cell with Magic and fails unless the extracted ports equal the subcircuit's, neither side holds a device, and every net but the substrate is a port or an empty well. It does not check that the ring is closed, which is the guard-ring rule's task.
 
-The tests in ``tests/prims.test`` and ``tests/mim.test`` refuse a parameter just past each limit, compare the C_B unit with the hand formula and with an ngspice run of the kit model, check the R_MOS chain and the divider netlist, and check that the sweep and the configuration list the same cells. ``tests/ring_lvs.test`` runs the stand-in on the cases in ``tests/cases/ring_lvs``. ``tests/build.test`` checks that a port label with no metal under it stops the build. ``tests/mirror.test`` checks the mirror's placement (every output's centroid at the array's centre for several ratio lists in both row settings), its transistor count and terminals, and its limits. ``tests/benches.test`` runs the ``rmos``, ``divider`` and ``settling`` decks on ideal stand-ins of their cells with known answers (10 GOhm, an in-band gain of 0.5 on the larger input, a DC gain of 1/3 and no bulk rise in each of the four readings, and the step decayed by exp(-40 ms / 1.33 s) from 0.5 toward 1/3). Further stand-ins move the bulk reading by 0.099 mV and by 0.101 mV in the last quarter of the first transient, and by 1 mV just before and just inside the last quarter of 6400 s, and one has a node without a DC path, whose missing operating point must end both decks in error with no figure. ``tests/junctions.test`` extracts six of the cells with ``signoff extract`` into its own folder, checks that every device of the proc-written netlists carries the junctions that Magic extracts (devices with drain and source on one net aside), runs the divider bench at tt 85 C on the proc-written, stripped and extracted pair, and tests its comparison with a gap just past each limit, the worst gap first and last, and missing, garbled, short and failed logs.
+The tests in ``tests/prims.test`` and ``tests/mim.test`` refuse a parameter just past each limit, compare the C_B unit with the hand formula and with an ngspice run of the kit model, check the R_MOS chain and the divider netlist, and check that the sweep and the configuration list the same cells. ``tests/ring_lvs.test`` runs the stand-in on the cases in ``tests/cases/ring_lvs``. ``tests/build.test`` checks that a port label with no metal under it stops the build. ``tests/mirror.test`` checks the mirror's placement (every output's centroid at the array's centre for several ratio lists in both row settings), its transistor count and terminals, and its limits. ``tests/benches.test`` runs the ``rmos``, ``divider`` and ``settling`` decks on ideal stand-ins of their cells with known answers (10 GOhm, an in-band gain of 0.5 on the larger input, a DC gain of 1/3 and no bulk rise in each of the four readings, and the step decayed by exp(-40 ms / 1.33 s) from 0.5 toward 1/3). Further stand-ins move the bulk reading by 0.099 mV and by 0.101 mV in the last quarter of the first transient, and by 1 mV just before and just inside the last quarter of 6400 s, and one has a node without a DC path, whose missing operating point must end both decks in error with no figure. ``tests/junctions.test`` extracts nine of the cells with ``signoff extract`` into its own folder, checks that every device of the proc-written netlists carries the junctions that Magic extracts (devices with drain and source on one net aside), runs the divider bench at tt 85 C on the proc-written, stripped and extracted ``bdpair_p_n3_cb0p5`` and ``bdpair_p_n3_d4x6_sh`` (the latter with its diode nodes at VCM), and tests its comparison with a gap just past each limit, the worst gap first and last, and missing, garbled, short and failed logs. ``tests/bdpair_shared.test`` holds every earlier pair sweep point to its SPICE, junctions included, and to its drawing as they were before ``shared`` existed (``tests/cases/bdpair_shared``), and checks the ports, junctions and refusals of the shared variant.
 
 ``tests/guard_rings.test`` draws the layouts of ``tests/cases/rings`` under Magic and runs the rule on each, and tests its shape, netlist and stream readers without Magic. The cases and what the rule gives for each:
 

@@ -73,6 +73,11 @@ proc prim::bdpair_check {p} {
     if {$diode && $type ne "p"} {
         prim::fail "bdpair: diode devices are drawn for the pfet pair only, not type $type"
     }
+    prim::oneof shared $shared {0 1}
+    set fingers [expr {$type eq "p" ? $nf / 2 : $nf}]
+    if {$shared && $fingers % 2} {
+        prim::fail "bdpair: shared sources need an even number of fingers on each island, nf $nf gives $fingers"
+    }
     return $p
 }
 
@@ -122,7 +127,8 @@ proc prim::draw_bdpair {p} {
         lassign $info nodes gx tx xend
         set gate [expr {$role eq "K" ? "K" : "G"}]
         foreach c $nodes i [lsearch -all $nodes *] {
-            lappend stubs [expr {$x + $c}] [expr {$i % 2 ? "$role$s" : "S$s"}] [expr {$i % 2 ? "drain" : "source"}]
+            set drain [expr {$i % 2 != $shared}]
+            lappend stubs [expr {$x + $c}] [expr {$drain ? "$role$s" : "S$s"}] [expr {$drain ? "drain" : "source"}]
         }
         lappend stubs [expr {$x + $gx}] $gate$s gate [expr {$x + $tx}] B$s tap
         if {$type eq "n"} {
@@ -305,15 +311,17 @@ proc prim::bdpair_lines {p} {
     set model [prim::model $type]
     set lines {}
 
-    # islands as draw_island draws them: 0.4 um strips, drains on the odd ones
+    # islands as draw_island draws them: 0.4 um strips, drains on the odd
+    # ones, or on the even ones with shared sources
     set fingers [expr {$type eq "p" ? $nf / 2 : $nf}]
     set strips [lrepeat [expr {$fingers + 1}] 0.4]
     foreach s {A B} {
         for {set f 0} {$f < $nf} {incr f} {
             lassign [expr {$diode && $f >= $nf / 2 ? "K$s K$s" : "D$s G$s"}] drain gate
             set k [expr {$f % $fingers}]
-            set drain_strip [prim::strip $strips [expr {$k % 2 ? $k : $k + 1}]]
-            set source_strip [prim::strip $strips [expr {$k % 2 ? $k + 1 : $k}]]
+            set drain_node [expr {$k % 2 == $shared ? $k + 1 : $k}]
+            set drain_strip [prim::strip $strips $drain_node]
+            set source_strip [prim::strip $strips [expr {2 * $k + 1 - $drain_node}]]
             lappend lines "XM$s$f $drain $gate S$s B$s $model w=$w l=$l [prim::junctions $w $drain_strip $source_strip]"
         }
         for {set i 1} {$i <= $inputs} {incr i} {
@@ -333,7 +341,7 @@ proc prim::bdpair_lines {p} {
 }
 
 proc prim::bdpair {name given} {
-    set defaults {type p w 4 l 1 nf 2 inputs 3 cb 0.5 rmos_w 0.42 rmos_l 4 rmos_stack 2 diode 0}
+    set defaults {type p w 4 l 1 nf 2 inputs 3 cb 0.5 rmos_w 0.42 rmos_l 4 rmos_stack 2 diode 0 shared 0}
     set p [prim::bdpair_check [prim::params bdpair $defaults $given]]
     return [list \
         draw [list prim::draw_bdpair $p] \

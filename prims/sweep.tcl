@@ -7,6 +7,7 @@ set prim::sweep {
     rmos rmos_p_0p42x0p35_s1 {type p w 0.42 l 0.35 stack 1}
     rmos rmos_p_0p42x2_s1 {type p w 0.42 l 2 stack 1}
     rmos rmos_p_0p42x4_s2 {type p w 0.42 l 4 stack 2}
+    rmos rmos_p_0p42x2p8_s2 {type p w 0.42 l 2.8 stack 2}
     rmos rmos_n_0p42x0p15_s1 {type n w 0.42 l 0.15 stack 1}
     rmos rmos_n_0p42x4_s2 {type n w 0.42 l 4 stack 2}
     rmos rmos_p_1x8_s4 {type p w 1 l 8 stack 4}
@@ -24,7 +25,9 @@ lappend prim::sweep \
     bdpair bdpair_n_n3_cb0p5 {type n w 4 l 1 nf 2 inputs 3 cb 0.5 rmos_w 0.42 rmos_l 4 rmos_stack 2} \
     bdpair bdpair_p_n1_l0p35 {type p w 0.42 l 0.35 nf 2 inputs 1 cb 0.1 rmos_w 0.42 rmos_l 4 rmos_stack 2} \
     bdpair bdpair_p_n4_l4 {type p w 8 l 4 nf 4 inputs 4 cb 0.5 rmos_w 0.42 rmos_l 4 rmos_stack 2} \
-    bdpair bdpair_p_n3_d4x6 {type p w 4 l 6 nf 4 diode 1 inputs 3 cb 0.5 rmos_w 0.42 rmos_l 4 rmos_stack 2}
+    bdpair bdpair_p_n3_d4x6 {type p w 4 l 6 nf 4 diode 1 inputs 3 cb 0.5 rmos_w 0.42 rmos_l 4 rmos_stack 2} \
+    bdpair bdpair_p_n3_d4x6_sh {type p w 4 l 6 nf 4 diode 1 shared 1 inputs 3 cb 0.5 rmos_w 0.42 rmos_l 2.8 rmos_stack 2} \
+    bdpair bdpair_p_n3_d12x3_sh {type p w 12 l 3 nf 4 diode 1 shared 1 inputs 3 cb 0.5 rmos_w 0.42 rmos_l 2.8 rmos_stack 2}
 lappend prim::sweep \
     mirror mirror_p_1x1_l1 {type p w 2 l 1 ratios {1 1}} \
     mirror mirror_n_1x3_l0p15 {type n w 1 l 0.15 ratios {1 3}} \

@@ -15,9 +15,10 @@ Eib1 ib1 0 vcm 0 1
 Eib2 ib2 0 vcm 0 1
 Eib3 ib3 0 vcm 0 1
 
-* currents are resolved to 1 fA because the bulk nodes hang on teraohms, and
+* currents are resolved to 1e-18 A, below the restoring current of a bulk node on teraohms, and
 * gear integration is used because trapezoidal steps ring on them at -20 C
-.options gmin=1e-15 abstol=1e-15 reltol=1e-4 itl1=5000 itl2=5000 method=gear
+* reltol 1e-4, since tighter ones find no operating point of this deck at tt_cold
+.options gmin=1e-15 abstol=1e-18 reltol=1e-4 vntol=1e-8 itl1=5000 itl2=5000 method=gear
 
 .control
 * the transient fallback of ngspice leaves a state that is no operating
@@ -43,10 +44,9 @@ let beta_ac = mag(v(ba))
 echo "beta_ac = $&beta_ac"
 
 * DC figures at two gmin settings, each at the operating point and at the end
-* of a transient from it whose last quarter drifts by less than 0.1 mV; a
-* transient still drifting after 6400 s prints values that fail every row
-foreach conductance 1e-15 1e-18
-  option gmin=$conductance
+* of a transient from it whose last quarter drifts by less than 0.1 mV
+foreach leak 1e-15 1e-18
+  option gmin=$leak
   foreach side 0 1
     if $side eq 0
       set input = $vcm
@@ -56,54 +56,50 @@ foreach conductance 1e-15 1e-18
     alter via1 dc = $input
     op
     if $sim_status ne 0
-      echo "Error: divider: no operating point at gmin $conductance, input $input V"
+      echo "Error: divider: no operating point at gmin $leak, input $input V"
       quit 1
     end
     let x = v(ba) - v(vcm)
     set op$side = "$&x"
-    set settled = 0
-    foreach span 400 1600 6400
-      if $settled eq 0
-        let x = $span / 100
-        set tstep = "$&x"
-        tran $tstep $span 0 $tstep
-        if $sim_status ne 0
-          echo "Error: divider: transient failed at gmin $conductance, input $input V"
-          quit 1
-        end
 
-        * points before the last quarter masked out of the extremes
-        let late = time ge ($span * 0.75)
-        let x = vecmax(v(ba) * late - (1 - late)) - vecmin(v(ba) * late + (1 - late))
-        set drift = "$&x"
-        let x = v(ba)[length(v(ba)) - 1] - v(vcm)[length(v(ba)) - 1]
-        set tran$side = "$&x"
-        if $drift lt 1e-4
-          set settled = 1
-        end
-      end
-    end
-    set settled$side = $settled
+    set hold_stop = 400
+    set hold_tries = 3
+    set hold_nodes = ba
+    .include $ROOT/benches/hold.inc
     if $settled eq 0
-      echo "divider: v(ba) still drifts by $drift V over the last quarter of 6400 s at gmin $conductance, input $input V"
+      echo "divider: v(ba) still drifts by $&drift_mv mV over the last quarter of $hold_length s at gmin $leak, input $input V"
     end
+    foreach reading $hold_coarse $hold_fine
+      setplot $reading
+      let level = v(ba)[400] - v(vcm)[400]
+    end
+    set coarse$side = $hold_coarse
+    set fine$side = $hold_fine
+    set settled$side = $settled
   end
 
   let x = $op0 * 1000
   echo "bulk_mv = $&x"
   let x = ($op1 - $op0) / 0.01
   echo "beta_dc = $&x"
+
+  * a tenth of the 200 mV row and of the 0.30 to 0.34 window, and values that fail every row
+  * where a step is unsettled or undecided
+  set settled = 0
   if $settled0 eq 1 and $settled1 eq 1
-    let x = $tran0 * 1000
-    echo "bulk_mv = $&x"
-    let x = ($tran1 - $tran0) / 0.01
-    echo "beta_dc = $&x"
-  else
-    echo "bulk_mv = 1e6"
-    echo "bulk_mv = -1e6"
-    echo "beta_dc = 1e6"
-    echo "beta_dc = -1e6"
+    set settled = 1
   end
+  set failing = ( 1e6 -1e6 )
+  set figure = bulk_mv
+  set coarse = "1000 * {$coarse0}.level"
+  set fine = "1000 * {$fine0}.level"
+  set allowed = 20
+  .include $ROOT/benches/decide.inc
+  set figure = beta_dc
+  set coarse = "({$coarse1}.level - {$coarse0}.level) / 0.01"
+  set fine = "({$fine1}.level - {$fine0}.level) / 0.01"
+  set allowed = 0.004
+  .include $ROOT/benches/decide.inc
 end
 .endc
 .end

@@ -16,7 +16,8 @@ Eib2 ib2 0 vcm 0 1
 Eib3 ib3 0 vcm 0 1
 
 * the same solver settings as the divider bench
-.options gmin=1e-15 abstol=1e-15 reltol=1e-4 itl1=5000 itl2=5000 method=gear
+* reltol 1e-4, since tighter ones find no operating point of this deck at tt_cold
+.options gmin=1e-15 abstol=1e-18 reltol=1e-4 vntol=1e-8 itl1=5000 itl2=5000 method=gear
 
 .control
 * no transient fallback for the operating point

@@ -188,15 +188,29 @@ proc ddta::linear_range {points {tolerance 0.01}} {
     return $span
 }
 
-# post step of the range bench: one linear_range_mv line for each data file of the run
+# post step of the range bench: one linear_range_mv line for each data file of the run; a held
+# sweep is read at two time steps (stair_tran_* and coarse_tran_*), and spans that differ by more
+# than a tenth of the 150 mV row print as undecided with 0 mV, so that the row fails
 proc ddta::range_main {folder} {
     set paths [lsort [glob -nocomplain -directory $folder stair_*.txt]]
     if {[llength $paths] == 0} {
         error "no stair data in $folder"
     }
     foreach path $paths {
+        set name [file tail $path]
         set span [ddta::linear_range [ddta::read_points $path]]
-        puts "[file tail $path]: linear range [format %.1f $span] mV"
+        puts "$name: linear range [format %.1f $span] mV"
+        if {[string match stair_tran_* $name]} {
+            set other [file join $folder coarse_[string range $name 6 end]]
+            if {![file exists $other]} {
+                error "$name has no second step: [file tail $other] is missing"
+            }
+            set coarse [ddta::linear_range [ddta::read_points $other]]
+            if {abs($span - $coarse) > 15.0} {
+                puts "undecided: linear_range_mv [format %.1f $coarse] vs [format %.1f $span]"
+                set span 0.0
+            }
+        }
         puts "linear_range_mv = [format %.1f $span]"
     }
 }

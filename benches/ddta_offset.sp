@@ -9,7 +9,8 @@ Vyn2 yn2 vcm dc 0
 Ibias vdd ibias dc {ibias}
 Cload w 0 10p
 .param ibias = 5n
-.options gmin=1e-15 abstol=1e-16 reltol=1e-5 vntol=1e-6 itl1=50000 itl2=50000 klu
+* reltol 1e-4 as in the peak bench, since tighter ones find no operating point for tt sample 16
+.options gmin=1e-15 abstol=1e-18 reltol=1e-4 vntol=1e-8 itl1=50000 itl2=50000 klu
 .control
 * no transient fallback, so an operating point that does not converge voids the run; KLU, since
 * Sparse 1.3 gives up on the bulk nodes at ss and tt_cold

@@ -9,7 +9,8 @@ Vyn2 yn2 vcm dc 0
 Ibias vdd ibias dc {ibias}
 Cload w 0 10p
 .param ibias = 5n
-.options gmin=1e-15 abstol=1e-16 reltol=1e-5 vntol=1e-6 itl1=50000 itl2=50000 klu
+* reltol 1e-5, since at 1e-6 no operating point converges at ss and tt_cold
+.options gmin=1e-15 abstol=1e-18 reltol=1e-5 vntol=1e-8 itl1=50000 itl2=50000 klu method=gear
 .control
 * no transient fallback, so an operating point that does not converge voids the run; KLU, since
 * Sparse 1.3 gives up on the bulk nodes at ss and tt_cold
@@ -85,69 +86,54 @@ foreach leak 1e-15 1e-18
           echo "Error: no solution with gmin $leak, so no figure of this corner"
           quit
         end
-        set at = ""
         set settled = 1
+        set hold_coarse = $curplot
+        set hold_fine = $curplot
       else
-        * hold the operating point until the last quarter drifts by less than 0.1 mV
-        set stop = 20
-        set settled = 0
-        set tries = 0
-        while $settled = 0 and $tries < 4
-          let step = $stop / 400
-          tran $&step $stop 0 $&step
-          linearize v(w) v(vcm) v(xdut.bulk_p) v(xdut.bulk_n)
-          let reached = length(v(w))
-          set reached = "$&reached"
-          strcmp missing "$reached" ""
-          if $missing = 0
-            echo "Error: no solution with gmin $leak, so no figure of this corner"
-            quit
-          end
-          let w_drift = vecmax(v(w)[300,400]) - vecmin(v(w)[300,400])
-          let p_drift = vecmax(v(xdut.bulk_p)[300,400]) - vecmin(v(xdut.bulk_p)[300,400])
-          let n_drift = vecmax(v(xdut.bulk_n)[300,400]) - vecmin(v(xdut.bulk_n)[300,400])
-          compose drifts values $&w_drift $&p_drift $&n_drift
-          let drift = vecmax(drifts)
-          if drift < 1e-4
-            set settled = 1
-          else
-            let longer = 4 * $stop
-            set stop = "$&longer"
-          end
-          let tries = $tries + 1
-          set tries = "$&tries"
-        end
-        let drift_mv = 1000 * drift
-        echo "drift_mv = $&drift_mv"
-        let index = length(v(w)) - 1
-        set at = "[$&index]"
+        set hold_stop = 20
+        set hold_tries = 4
+        set hold_nodes = ( w xdut.bulk_p xdut.bulk_n )
+        .include $ROOT/benches/hold.inc
       end
-      * microvolts from VCM, so that the six digits kept below resolve 0.1 uV
-      let output = 1e6 * (v(w)$at - v(vcm)$at)
-      let driven = 1e6 * (v(xdut.bulk_p)$at - v(vcm)$at)
-      let fed_back = 1e6 * (v(xdut.bulk_n)$at - v(vcm)$at)
+      foreach reading $hold_coarse $hold_fine
+        setplot $reading
+        let index = length(v(w)) - 1
+        * a held step reads the mean of its last quarter, where single points scatter by tens of uV
+        if index > 0
+          let output = mean(v(w)[300,400]) - mean(v(vcm)[300,400])
+          let driven = mean(v(xdut.bulk_p)[300,400]) - mean(v(vcm)[300,400])
+          let fed_back = mean(v(xdut.bulk_n)[300,400]) - mean(v(vcm)[300,400])
+        else
+          let output = v(w) - v(vcm)
+          let driven = v(xdut.bulk_p) - v(vcm)
+          let fed_back = v(xdut.bulk_n) - v(vcm)
+        end
+      end
       if $level > 0
-        set w_up = "$&output"
-        set p_up = "$&driven"
-        set n_up = "$&fed_back"
+        set up_coarse = $hold_coarse
+        set up_fine = $hold_fine
         set settled_up = $settled
       else
-        set w_down = "$&output"
-        set p_down = "$&driven"
-        set n_down = "$&fed_back"
+        set down_coarse = $hold_coarse
+        set down_fine = $hold_fine
         set settled_down = $settled
       end
     end
-    let slope = ($w_up - $w_down) / 2e4
-    let track_dc_pct = 100 * abs(slope - 1)
-    let beta_step = ($p_up - $p_down) / 2e4
-    let beta_n_step = ($n_up - $n_down) / ($w_up - $w_down)
-    if $settled_up = 0 or $settled_down = 0
-      * still drifting after the last extension
-      let track_dc_pct = 100
-    end
     echo "gmin $leak from $start"
-    echo "track_dc_pct = $&track_dc_pct"
+
+    * 100 % where a step is unsettled or undecided
+    set settled = 0
+    if $settled_up = 1 and $settled_down = 1
+      set settled = 1
+    end
+    set figure = track_dc_pct
+    set coarse = "100 * abs(({$up_coarse}.output - {$down_coarse}.output) / 0.02 - 1)"
+    set fine = "100 * abs(({$up_fine}.output - {$down_fine}.output) / 0.02 - 1)"
+    set allowed = 0.1
+    set failing = 100
+    .include $ROOT/benches/decide.inc
+    let beta_step = ({$up_fine}.driven - {$down_fine}.driven) / 0.02
+    let beta_n_step = ({$up_fine}.fed_back - {$down_fine}.fed_back) / ({$up_fine}.output - {$down_fine}.output)
     echo "beta_dc = $&beta_step"
     echo "beta_n_dc = $&beta_n_step"
   end

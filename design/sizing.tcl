@@ -6,6 +6,7 @@ namespace eval sizing {
     variable models {p sky130_fd_pr__pfet_01v8_lvt n sky130_fd_pr__nfet_01v8_lvt}
     variable kinds {sky130_fd_pr__pfet_01v8_lvt p sky130_fd_pr__nfet_01v8_lvt n sky130_fd_pr__cap_mim_m3_1 mim}
     variable dda_roles {m1a m2a m3 m5 m7 m9 m12 m13 m15 m16}
+    variable rail_roles {mp mf ms}
     variable cc_factor 2.0
     variable fast_margin 1.5
     variable solver {
@@ -29,6 +30,15 @@ proc sizing::positive {name value} {
 proc sizing::thermal_voltage {temp} {
     variable boltzmann_ev
     return [expr {$boltzmann_ev * ($temp + 273.15)}]
+}
+
+# distance of the source rail vs below VDD in UT
+proc sizing::rail_ut {vdd vs_mv temp} {
+    sizing::positive VDD $vdd
+    if {![string is double -strict $vs_mv]} {
+        sizing::fail "vs must be a number, got '$vs_mv'"
+    }
+    return [expr {($vdd - 1e-3 * $vs_mv) / [sizing::thermal_voltage $temp]}]
 }
 
 # equation 3: gain of input i of a capacitive divider
@@ -83,6 +93,14 @@ proc sizing::cc_min {beta gm1 load gm16} {
 
 # follower bandwidth at the fast bias over the Z loop's crossover
 # gm4/(2 pi C_Z)
+# a fast-biased stage that no longer follows at 10 Hz cannot close the Z loop at all
+proc sizing::fast_point {f gm4 c_z} {
+    if {[dict get $f fast_gain_db] > -3} {
+        return [sizing::fast_ratio [dict get $f follow_fast] $gm4 $c_z]
+    }
+    return 0.0
+}
+
 proc sizing::fast_ratio {f_fast gm4 c_z} {
     foreach {name v} [list "follower bandwidth" $f_fast gm4 $gm4 C_Z $c_z] {
         sizing::positive $name $v
@@ -524,6 +542,7 @@ proc sizing::ta_k {ta} {
 # deck of one corner and supply
 proc sizing::deck {design corner vdd iset pdk netlist} {
     variable dda_roles
+    variable rail_roles
     set name [dict get $corner name]
     set process [dict get $corner process]
     set temp [dict get $corner temp]
@@ -537,7 +556,7 @@ proc sizing::deck {design corner vdd iset pdk netlist} {
     lappend lines {*}[sizing::solver_lines]
 
     set devices {}
-    foreach role $dda_roles {
+    foreach role [concat $dda_roles $rail_roles] {
         foreach key {gm gmbs gds id} {
             lappend devices {*}[sizing::echo ${role}_$key "abs([sizing::role_parameter $dda $role $key])"]
         }
@@ -548,7 +567,8 @@ proc sizing::deck {design corner vdd iset pdk netlist} {
         }
     }
     lappend devices {*}[sizing::echo supply_na "-1e9 * i(vddd)"] \
-        {*}[sizing::echo w_mv "(v(w) - v(vcm)) * 1000"]
+        {*}[sizing::echo w_mv "(v(w) - v(vcm)) * 1000"] \
+        {*}[sizing::echo vs_mv "v(xdut.vs) * 1000"]
     set level [expr {$vdd / 2.0}]
     set step 0.01
     foreach {suffix gmin} {"" 1e-15 _alt 1e-18} {
@@ -577,7 +597,9 @@ proc sizing::deck {design corner vdd iset pdk netlist} {
         {*}[sizing::echo gout_p "mag(i(vop))"] \
         "ac dec 20 10 1e6" "meas ac follow when vdb(w)=-3" {*}[sizing::echo follow_hz follow] \
         "alter ibias dc = [dict get $dda ibias_fast]" "op" \
-        "ac dec 20 10 1e6" "meas ac follow_f when vdb(w)=-3" {*}[sizing::echo follow_fast follow_f] \
+        "ac dec 20 10 1e6" {*}[sizing::echo fast_gain_db "vdb(w)\[0\]"] \
+        "if fast_gain_db > -3" "meas ac follow_f when vdb(w)=-3" "else" "let follow_f = 0" "end" \
+        {*}[sizing::echo follow_fast follow_f] \
         ".endc" ".end"
     return [join $lines \n]
 }
@@ -591,14 +613,15 @@ proc sizing::solver_lines {} {
 
 proc sizing::figure_names {} {
     variable dda_roles
+    variable rail_roles
     set names {}
-    foreach role [concat $dda_roles ta] {
+    foreach role [concat $dda_roles $rail_roles ta] {
         foreach key {gm gmbs gds id} {
             lappend names ${role}_$key
         }
     }
-    return [concat $names {supply_na w_mv bulk_mv bulk_n_mv beta_dc g_div bulk_mv_alt bulk_n_mv_alt beta_dc_alt g_div_alt
-        beta_f0 c_div loop_f0 loop_dc gm_ta gm_ta_fast gout_n gout_p follow_hz follow_fast}]
+    return [concat $names {supply_na w_mv vs_mv bulk_mv bulk_n_mv beta_dc g_div bulk_mv_alt bulk_n_mv_alt beta_dc_alt g_div_alt
+        beta_f0 c_div loop_f0 loop_dc gm_ta gm_ta_fast gout_n gout_p follow_hz fast_gain_db follow_fast}]
 }
 
 # figures printed by a run; every name once, every value a finite number
@@ -752,7 +775,8 @@ proc sizing::row {corner vdd iset p ddta} {
         gm_eq8_ns [expr {1e9 * [dict get $ddta gm_eq8]}] bulk_mv [dict get $ddta bulk_mv] \
         bulk_mv_alt [dict get $ddta bulk_mv_alt] loop_f0_db [expr {20.0 * log10([dict get $ddta loop_f0])}] \
         loop_dc_db [expr {20.0 * log10([dict get $ddta loop_dc])}] \
-        cc_min_pf [expr {1e12 * [dict get $ddta cc_min]}] fast_ratio [dict get $ddta fast_ratio]]
+        cc_min_pf [expr {1e12 * [dict get $ddta cc_min]}] fast_ratio [dict get $ddta fast_ratio] \
+        vs_mv [dict get $ddta vs_mv] vdd_vs_ut [sizing::rail_ut $vdd [dict get $ddta vs_mv] [dict get $corner temp]]]
 }
 
 proc sizing::columns {} {
@@ -761,6 +785,7 @@ proc sizing::columns {} {
         gx_ns %.4f gy_ns %.4f c1_pf %.3f c2_pf %.3f f0_hz %.2f q %.4f lp_dc_gain_db %.3f
         avo_db %.2f avo_dc_db %.2f m1 %.3f m2 %.3f beta_f0 %.4f beta_dc %.4f gm_eq8_ns %.3f
         bulk_mv %.1f bulk_mv_alt %.1f loop_f0_db %.2f loop_dc_db %.2f cc_min_pf %.3f fast_ratio %.3f
+        vs_mv %.1f vdd_vs_ut %.2f
     }
 }
 
@@ -779,7 +804,7 @@ proc sizing::csv {rows} {
 
 proc sizing::measure {design corner iset f} {
     set ddta [sizing::ddta $f [dict get $corner temp]]
-    foreach key {bulk_mv bulk_mv_alt bulk_n_mv bulk_n_mv_alt supply_na w_mv loop_f0 loop_dc} {
+    foreach key {bulk_mv bulk_mv_alt bulk_n_mv bulk_n_mv_alt supply_na w_mv vs_mv loop_f0 loop_dc mp_id mf_id ms_id} {
         dict set ddta $key [dict get $f $key]
     }
     set k [sizing::ta_k [dict get $design ta]]
@@ -789,7 +814,7 @@ proc sizing::measure {design corner iset f} {
     set dda [dict get $design dda]
     set beta [sizing::beta [dict get $design divider cb] 0]
     dict set ddta cc_min [sizing::cc_min $beta [dict get $ddta gm_stage] [dict get $dda load] [dict get $ddta gm16]]
-    dict set ddta fast_ratio [sizing::fast_ratio [dict get $f follow_fast] [dict get $ddta gm_fast] [dict get $design c_z]]
+    dict set ddta fast_ratio [sizing::fast_point $f [dict get $ddta gm_fast] [dict get $design c_z]]
     return $ddta
 }
 
@@ -844,11 +869,14 @@ proc sizing::check_fast {rows dda} {
 
 proc sizing::report {row ddta} {
     puts [format "sizing: %s %.2f V: m1 %.4f, m2 %.4f, A beta %.1f dB in band and %.1f dB at DC (simulated loop %.1f dB at f0, %.1f dB at DC),\
-        bulk_p %+.1f / %+.1f mV, bulk_n %+.1f / %+.1f mV, W %+.1f mV, supply %.1f nA, Cc at least %.3f pF, follower at the fast bias %.3f x the Z loop" \
+        bulk_p %+.1f / %+.1f mV, bulk_n %+.1f / %+.1f mV, W %+.1f mV, vs %.1f mV, %.2f UT below VDD (MP %.2f nA, MF %.2f nA, MS %.2f nA),\
+        supply %.1f nA, Cc at least %.3f pF, follower at the fast bias %.3f x the Z loop" \
         [dict get $row corner] [dict get $row vdd] [dict get $ddta m1] [dict get $ddta m2] \
         [dict get $row avo_db] [dict get $row avo_dc_db] [dict get $row loop_f0_db] [dict get $row loop_dc_db] \
         [dict get $ddta bulk_mv] [dict get $ddta bulk_mv_alt] [dict get $ddta bulk_n_mv] [dict get $ddta bulk_n_mv_alt] \
-        [dict get $ddta w_mv] [dict get $ddta supply_na] [dict get $row cc_min_pf] [dict get $row fast_ratio]]
+        [dict get $ddta w_mv] [dict get $row vs_mv] [dict get $row vdd_vs_ut] \
+        [expr {1e9 * [dict get $ddta mp_id]}] [expr {1e9 * [dict get $ddta mf_id]}] [expr {1e9 * [dict get $ddta ms_id]}] \
+        [dict get $ddta supply_na] [dict get $row cc_min_pf] [dict get $row fast_ratio]]
 }
 
 proc sizing::main {root out dir jobs} {
@@ -889,7 +917,7 @@ proc sizing::main {root out dir jobs} {
         sizing::report $row $ddta
         lappend rows $row
     }
-    foreach column {f0_hz q lp_dc_gain_db bulk_mv m1 m2 avo_db avo_dc_db cc_min_pf} {
+    foreach column {f0_hz q lp_dc_gain_db bulk_mv vs_mv vdd_vs_ut m1 m2 avo_db avo_dc_db cc_min_pf} {
         lassign [sizing::extremes $rows $column] low_at low high_at high
         puts [format "sizing: %s from %.4g (%s) to %.4g (%s)" $column $low $low_at $high $high_at]
     }

@@ -8,11 +8,11 @@ set design {
 }
 
 # divider of each DDTA input device: three 0.5 pF units, one R_MOS of
-# two pfet pairs 0.42/4 per input
+# two pfet pairs 0.42/2.8 per input
 dict set design divider {
     cb {0.5e-12 0.5e-12 0.5e-12}
     cb_side 15.62
-    rmos {type p w 0.42 l 4 stack 2}
+    rmos {type p w 0.42 l 2.8 stack 2}
 }
 
 # MI-DDA of xschem/midda.sch as build/xschem/midda.spice must hold it:
@@ -26,30 +26,34 @@ dict set design dda {
     cc 3e-12
     load 10e-12
     devices {
-        xpair      {type bdpair_p_n3_d4x6 role pair nets {da kb ka vdd db ka kb vdd yn1 yn2 w yp1 yp2 vcm bulk_n bulk_p vss}}
-        xpair.xma0 {type p w 4 l 6 nf 1 m 1 role m1a nets {da kb vdd bulk_n}}
-        xpair.xma1 {type p w 4 l 6 nf 1 m 1 role m1a nets {da kb vdd bulk_n}}
-        xpair.xma2 {type p w 4 l 6 nf 1 m 1 role m2a nets {ka ka vdd bulk_n}}
-        xpair.xma3 {type p w 4 l 6 nf 1 m 1 role m2a nets {ka ka vdd bulk_n}}
-        xpair.xmb0 {type p w 4 l 6 nf 1 m 1 role m1b nets {db ka vdd bulk_p}}
-        xpair.xmb1 {type p w 4 l 6 nf 1 m 1 role m1b nets {db ka vdd bulk_p}}
-        xpair.xmb2 {type p w 4 l 6 nf 1 m 1 role m2b nets {kb kb vdd bulk_p}}
-        xpair.xmb3 {type p w 4 l 6 nf 1 m 1 role m2b nets {kb kb vdd bulk_p}}
-        xm7        {type p w 4 l 6 nf 1 m 1 role m7 nets {ka kb vdd bulk_n}}
-        xm8        {type p w 4 l 6 nf 1 m 1 role m8 nets {kb ka vdd bulk_p}}
+        xpair      {type bdpair_p_n3_d12x3_sh role pair nets {da kb ka vs db ka kb vs yn1 yn2 w yp1 yp2 vcm bulk_n bulk_p vss}}
+        xpair.xma0 {type p w 12 l 3 nf 1 m 1 role m1a nets {da kb vs bulk_n}}
+        xpair.xma1 {type p w 12 l 3 nf 1 m 1 role m1a nets {da kb vs bulk_n}}
+        xpair.xma2 {type p w 12 l 3 nf 1 m 1 role m2a nets {ka ka vs bulk_n}}
+        xpair.xma3 {type p w 12 l 3 nf 1 m 1 role m2a nets {ka ka vs bulk_n}}
+        xpair.xmb0 {type p w 12 l 3 nf 1 m 1 role m1b nets {db ka vs bulk_p}}
+        xpair.xmb1 {type p w 12 l 3 nf 1 m 1 role m1b nets {db ka vs bulk_p}}
+        xpair.xmb2 {type p w 12 l 3 nf 1 m 1 role m2b nets {kb kb vs bulk_p}}
+        xpair.xmb3 {type p w 12 l 3 nf 1 m 1 role m2b nets {kb kb vs bulk_p}}
+        xm7        {type p w 12 l 3 nf 1 m 1 role m7 nets {ka kb vs bulk_n}}
+        xm8        {type p w 12 l 3 nf 1 m 1 role m8 nets {kb ka vs bulk_p}}
         xm3        {type n w 16 l 8 nf 1 m 1 role m3 nets {ka ibias vss vss}}
         xm4        {type n w 16 l 8 nf 1 m 1 role m4 nets {kb ibias vss vss}}
-        xm5        {type n w 4 l 3 nf 1 m 2 role m5 nets {da da vss vss}}
-        xm6        {type n w 4 l 3 nf 1 m 2 role m6 nets {db db vss vss}}
-        xm9        {type n w 4 l 3 nf 1 m 1 role m9 nets {da db vss vss}}
-        xm10       {type n w 4 l 3 nf 1 m 1 role m10 nets {db da vss vss}}
-        xm11       {type n w 4 l 3 nf 1 m 2 role m11 nets {n2 db vss vss}}
-        xm12       {type n w 4 l 3 nf 1 m 2 role m12 nets {n1 da vss vss}}
+        xm5        {type n w 6 l 4.5 nf 1 m 2 role m5 nets {da da vss vss}}
+        xm6        {type n w 6 l 4.5 nf 1 m 2 role m6 nets {db db vss vss}}
+        xm9        {type n w 6 l 4.5 nf 1 m 1 role m9 nets {da db vss vss}}
+        xm10       {type n w 6 l 4.5 nf 1 m 1 role m10 nets {db da vss vss}}
+        xm11       {type n w 6 l 4.5 nf 1 m 2 role m11 nets {n2 db vss vss}}
+        xm12       {type n w 6 l 4.5 nf 1 m 2 role m12 nets {n1 da vss vss}}
         xm14       {type p w 16 l 8 nf 1 m 1 role m14 nets {n2 n2 vdd vdd}}
         xm15       {type p w 16 l 8 nf 1 m 1 role m15 nets {n1 n2 vdd vdd}}
-        xm16       {type p w 16 l 3 nf 1 m 6 role m16 nets {w n1 vdd vdd}}
+        xm16       {type p w 12 l 6 nf 1 m 6 role m16 nets {w n1 vdd vdd}}
         xm13       {type n w 16 l 8 nf 1 m 6 role m13 nets {w ibias vss vss}}
         xmb        {type n w 16 l 8 nf 1 m 1 role mb nets {ibias ibias vss vss}}
+        xmrf       {type n w 16 l 8 nf 1 m 1 role mrf nets {pf ibias vss vss}}
+        xmp        {type p w 16 l 8 nf 1 m 1 role mp nets {pf pf vdd vdd}}
+        xmf        {type p w 16 l 8 nf 1 m 5 role mf nets {vs pf vdd vdd}}
+        xms        {type p w 40 l 1 nf 1 m 1 role ms nets {vss pf vs vs}}
         xcc1       {type mim w 15.62 l 15.62 m 1 role cc nets {n1 w}}
         xcc2       {type mim w 15.62 l 15.62 m 1 role cc nets {n1 w}}
         xcc3       {type mim w 15.62 l 15.62 m 1 role cc nets {n1 w}}

@@ -8,7 +8,9 @@ MI-DDA
 
 The MI-DDA is a two-stage amplifier. Its first stage is a non-tailed bulk-driven pair on two three-input C_B dividers, with partial positive feedback (PPF) from an upper and a lower cross-coupled pair, and a current mirror to a single output n1. The second stage M16, M13 drives W and is compensated by Cc from n1 to W. The positive side takes YP1, YP2 and VCM, and the negative side takes YN1, YN2 and W, so W follows the difference of the sums with beta = 1/3 on each side.
 
-Each side of the pair is one well of ``prim::bdpair`` with ``diode 1`` (cell ``bdpair_p_n3_d4x6``). It holds an output device and a diode-connected device of the same size on the same bulk, the bulk being fed by three 0.5 pF MIM units and three R_MOS, each two cut-off pfet pairs of 0.42/4 in series. The gate of each output device is the diode node of the other side. A common-mode move of the bulks then moves both diode nodes so that the output currents do not change, and a differential move reaches the output devices through the bulk and through the gate with the same sign. The diode nodes carry the upper PPF pair M7, M8, whose bulks are on the same divider nodes as the pair, so that m2 stays at the width ratio whatever the bulk level. The lower PPF pair M9, M10 acts on the diodes M5, M6, which M12 and M11 mirror to the output. The sinks M3 and M4 set the pair's current from IBIAS. m1 and m2 are 0.5 by finger count (one finger of the cross-coupled device against two of the diode).
+Each side of the pair is one well of ``prim::bdpair`` with ``diode 1`` and shared sources (cell ``bdpair_p_n3_d12x3_sh``). It holds an output device and a diode-connected device of the same size on the same bulk, the bulk being fed by three 0.5 pF MIM units and three R_MOS, each two cut-off pfet pairs of 0.42/2.8 in series. The gate of each output device is the diode node of the other side. A common-mode move of the bulks then moves both diode nodes so that the output currents do not change, and a differential move reaches the output devices through the bulk and through the gate with the same sign. The diode nodes carry the upper PPF pair M7, M8, whose bulks are on the same divider nodes as the pair, so that m2 stays at the width ratio whatever the bulk level. The lower PPF pair M9, M10 acts on the diodes M5, M6, which M12 and M11 mirror to the output. The sinks M3 and M4 set the pair's current from IBIAS. m1 and m2 are 0.5 by finger count (one finger of the cross-coupled device against two of the diode).
+
+The sources of the pair and of M7, M8 sit on an internal rail vs, not on VDD, so the source-well junctions of the pair are forward biased by less and draw less bulk current. MRF mirrors IBIAS into the diode MP, MF (m = 5) feeds vs with about 5 x IBIAS, and the follower MS, whose gate is on the diode node pf, takes what the first stage does not draw. vs therefore settles below VDD by the difference of the VSG of MP and MS, about n UT ln((I_MP/S_MP)/(I_MS/S_MS)), which is 119 mV to 148 mV (4.7 to 5.7 UT) over the corners and both supplies (see Sizing). MS sits in its own n-well on vs.
 
 Pins
 ~~~~
@@ -52,35 +54,35 @@ Every device is a ``pfet_01v8_lvt`` or ``nfet_01v8_lvt`` or a ``cap_mim_m3_1`` u
      - count
      - role
      - reference (Table 2)
-   * - M1A, M1B (in ``bdpair_p_n3_d4x6``)
+   * - M1A, M1B (in ``bdpair_p_n3_d12x3_sh``)
      - pfet
-     - 4/6
+     - 12/3
      - 2 fingers each
-     - bulk-driven output devices, gate on the other side's diode node
+     - bulk-driven output devices, gate on the other side's diode node, source on vs
      - 16/3
-   * - M2A, M2B (in ``bdpair_p_n3_d4x6``)
+   * - M2A, M2B (in ``bdpair_p_n3_d12x3_sh``)
      - pfet
-     - 4/6
+     - 12/3
      - 2 fingers each
-     - bulk-driven diodes, nodes ka and kb
+     - bulk-driven diodes, nodes ka and kb, source on vs
      - 16/3
-   * - C_B (in ``bdpair_p_n3_d4x6``)
+   * - C_B (in ``bdpair_p_n3_d12x3_sh``)
      - MIM
      - 15.62/15.62
      - 3 per side
      - 0.5 pF divider units
      - 0.5 pF
-   * - R_MOS (in ``bdpair_p_n3_d4x6``)
+   * - R_MOS (in ``bdpair_p_n3_d12x3_sh``)
      - pfet
-     - 0.42/4
+     - 0.42/2.8
      - 4 per input
      - two cut-off pairs in series per input
      - 4/5
    * - M7, M8
      - pfet
-     - 4/6
+     - 12/3
      - 1
-     - upper PPF pair, bulk on bulk_n and bulk_p
+     - upper PPF pair, source on vs, bulk on bulk_n and bulk_p
      - 8/3
    * - M3, M4
      - nfet
@@ -90,19 +92,19 @@ Every device is a ``pfet_01v8_lvt`` or ``nfet_01v8_lvt`` or a ``cap_mim_m3_1`` u
      - 8/3
    * - M5, M6
      - nfet
-     - 4/3
+     - 6/4.5
      - m = 2
      - lower diodes, nodes da and db
      - 8/3
    * - M9, M10
      - nfet
-     - 4/3
+     - 6/4.5
      - 1
      - lower PPF pair
      - 4/3
    * - M11, M12
      - nfet
-     - 4/3
+     - 6/4.5
      - m = 2
      - mirrors of M6 and M5
      - 8/3
@@ -114,7 +116,7 @@ Every device is a ``pfet_01v8_lvt`` or ``nfet_01v8_lvt`` or a ``cap_mim_m3_1`` u
      - 16/3
    * - M16
      - pfet
-     - 16/3
+     - 12/6
      - m = 6
      - second stage
      - 6 x 16/3
@@ -130,6 +132,30 @@ Every device is a ``pfet_01v8_lvt`` or ``nfet_01v8_lvt`` or a ``cap_mim_m3_1`` u
      - 1
      - bias diode on IBIAS
      - 8/3
+   * - MRF
+     - nfet
+     - 16/8
+     - 1
+     - mirror of IBIAS into MP
+     - not in the reference
+   * - MP
+     - pfet
+     - 16/8
+     - 1
+     - diode on pf, gate of MF and MS
+     - not in the reference
+   * - MF
+     - pfet
+     - 16/8
+     - m = 5
+     - feed of vs
+     - not in the reference
+   * - MS
+     - pfet
+     - 40/1
+     - 1
+     - shunt follower from vs to VSS, own n-well on vs
+     - not in the reference
    * - Cc1 to Cc6
      - MIM
      - 15.62/15.62
@@ -137,12 +163,95 @@ Every device is a ``pfet_01v8_lvt`` or ``nfet_01v8_lvt`` or a ``cap_mim_m3_1`` u
      - Cc = 3 pF, top plate on n1
      - 6 pF
 
-The pair and M7, M8 have longer fingers and the sinks M3, M4 a larger area than the reference's devices because the W offset is ruled by their mismatch (see Misses). The larger gate area lowers the poles at the PPF nodes, so Cc is 3 pF where the two-stage estimate of ``make sizing`` asks 1.5 pF to 1.8 pF.
+The pair's length is a quarter of its width, so that its diodes leave the sinks M3, M4 above 4 UT at ss with the sources on vs. M7, M8 are one finger of the pair's size, so m2 stays at 0.5 by finger count. M16 is 12/6 so that M15 keeps 4 UT at tt 85 C, and the lower devices are 6/4.5, where 8/6 cost 6 degrees of phase margin at tt. Cc is 3 pF where the two-stage estimate asks 1.2 pF to 1.9 pF (``make sizing``, 2026-12-25).
+
+DC path
+~~~~~~~
+
+The source-to-well junction of each pair device is forward biased by its source voltage less the bulk level, and the kit's pfet junction current follows the source sidewall that does not face a gate. That current flows out of the bulk through the three R_MOS, so it lifts the bulk and, through the junction's own conductance I/(1.36 UT) against the R_MOS conductance, pulls the DC divider gain below 1/3. The first schematic (sources on VDD, cell ``bdpair_p_n3_d4x6``, R_MOS two 0.42/4 pairs) had a DC divider gain of 0.09 to 0.3, a W offset sigma of 99 mV at tt and 125 mV at tt 85 C, and samples held at VSS. The present first stage cuts the junction current in three ways:
+
+.. list-table::
+   :header-rows: 1
+
+   * - measure
+     - effect
+   * - sources of the pair and of M7, M8 on vs, 4.8 to 5.7 UT below VDD
+     - forward bias about 0.13 V lower, junction current about 25 times lower at every temperature, since the distance tracks UT
+   * - shared sources (``shared 1``): every source strip between two gates
+     - source sidewall off the gate edges 1.6 um instead of 19.2 um on each bulk, about ten times less junction current
+   * - R_MOS of two 0.42/2.8 pairs, 5.00 GOhm at tt 85 C against the 4.5 GOhm load rule
+     - 187 GOhm at tt instead of 292 GOhm, so the junction weighs less against the R_MOS
+
+The junction current into one bulk with W at VCM is 0.04 pA at tt and 7.1 pA at tt 85 C, the pair and M7 together (``pull`` bench), against about 3 pA and 460 pA for the first schematic.
+
+Three attempts were run through the op, track, offset, offset_peak, pull and linearity benches at the five corners (``signoff sim`` on hand netlists of each, with copies of the present decks, 2026-12-25). Each attempt changes only its own part against the first schematic. The table gives the worst value over the corners and where it lies, with the present design beside them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row (limit)
+     - (a) rail vs, 4/6 pair
+     - (b) tail, 4/6 pair
+     - (c) shared sources, R_MOS 0.42/2.8, sources on VDD
+     - present: (a) with (c), 12/3 pair
+   * - supply current (120 nA)
+     - 70.7 (tt 85 C)
+     - 62.7 (tt 85 C)
+     - 58.3 (tt 85 C)
+     - 71.6 (tt 85 C)
+   * - least slack (4 UT)
+     - 1.84, M3 (ss); 2.01 at tt -20 C
+     - 2.69, tail MF (tt 85 C); M3 3.58 at ss
+     - 3.69, M15 (tt 85 C)
+     - 4.33, M3 (ss)
+   * - VDD - vs (UT)
+     - 4.55 to 5.41
+     - 2.69 to 3.33
+     - 0
+     - 4.80 to 5.65
+   * - DC tracking, decided readings (1 %)
+     - 0.88 (tt 85 C); undecided held steps at tt, ss, tt -20 C
+     - 7.1 (ss); 1.76 at tt 85 C
+     - 7.2 (ss); 2.76 at tt 85 C
+     - 2.7 (tt -20 C, operating point); 0.60 at tt 85 C
+   * - tracking at 10 Hz (1 %)
+     - 0.99 (tt 85 C)
+     - 1.82 (tt 85 C)
+     - 2.84 (tt 85 C)
+     - 0.94 (tt 85 C)
+   * - W offset sigma, tt / tt 85 C (20 mV)
+     - 19.6 / 27.4
+     - 25.7 / 45.3
+     - 29.1 / 73.4
+     - 13.9 / 19.0
+   * - offset peak, tt / tt 85 C (75 mV)
+     - 51.8 / 64.2
+     - 60.7 / 101.3, 5 samples beyond
+     - 69.4 / 236.3, 7 samples beyond
+     - 39.9 / 42.1
+   * - pull, tt / tt 85 C (14 mV)
+     - 22.8 / 16.1
+     - 15.1 / 8.8
+     - 12.2 / 6.9
+     - 26.0 / 19.3
+   * - follower THD (0.5 %)
+     - 0.22 (tt 85 C)
+     - 0.43 (tt 85 C)
+     - 0.83 (tt 85 C)
+     - 0.23 (tt 85 C)
+
+(a) holds vs at a set distance below VDD. MS follows the diode node pf of MP, and both are pfets at VSB = 0, so their thresholds cancel and only n UT ln of their current densities remains (a first probe with the follower's gate at VSS let vs move from 0.30 V to 0.47 V). The feed MF keeps 4.5 UT or more. It falls short at the pair: the 4/6 diodes need 0.33 V of VSG at ss, which leaves the sinks M3, M4 at 1.8 UT there and 2.0 UT at tt -20 C, and the offset sigma at tt 85 C is still 27 mV.
+
+(b) feeds the sources from a tail of 3.5 x IBIAS and drops the follower. The first stage's current is fixed by its sinks and mirrors, so a tail current source and the sinks cannot both saturate. A tail of 3 x IBIAS starves the sinks (M3 at 1.7 UT at ss, vs down to 0.24 V at tt 85 C), 4 x IBIAS sits at 1.6 UT with vs 20 mV below VDD, and 3.5 x IBIAS keeps the tail at 2.7 to 3.3 UT with vs 80 mV below VDD. The junction then is cut by only about a factor of 10, and every offset and pull row misses hot.
+
+(c) alone leaves the sources on VDD. Its junction current per bulk is ten times lower than the first schematic's (31.6 pA at tt 85 C with M7), but that still gives a DC divider gain of 0.10 at tt 85 C, and 7 of 80 samples sit beyond 75 mV.
+
+The present design takes the rail of (a), the shared sources and R_MOS of (c), and a wider and shorter pair (12/3) whose diodes need about 50 mV less VSG, so that the sinks keep 4.3 UT at ss. Its area is 13,498 um2 against 16,023 um2 for the first pair cell, and it is DRC and LVS clean (``signoff run signoff/primitives.toml``, 2026-12-25).
 
 Bias points
 ~~~~~~~~~~~
 
-DDTA4 closes the loop through node Z, whose crossover gm4/(2 pi C_Z) is about 18 kHz at ISET sqrt(10) with C_Z of 0.67 pF. Its MI-DDA therefore runs at a higher IBIAS. Only the current changes, so the phase margin holds at both points. At 0.45 V at ss and tt -20 C the first stage runs short of headroom at 30 nA, and the follower's bandwidth grows only from 3.8 kHz to 4.6 kHz at ss (``make sizing``), so a higher current buys little there.
+DDTA4 closes the loop through node Z, whose crossover gm4/(2 pi C_Z) is about 18 kHz at ISET sqrt(10) with C_Z of 0.67 pF. Its MI-DDA therefore runs at a higher IBIAS, and the rail's feed and follower scale with it. At 30 nA and 0.45 V at ss and tt -20 C the first stage has no headroom left (the diodes need more VSG than vs leaves), and the stage does not follow at 10 Hz, so ``make sizing`` reads the Z loop's crossover ratio there as 0 and lists the miss. At 0.5 V and 30 nA the second stage carries 180 nA, so M16 needs more VSG and M12 keeps only 1.1 UT at tt -20 C, and the sinks keep 1.4 UT at ss. DDTA4 needs its own sizing at the fast bias, which the DDTA variants take up.
 
 .. list-table::
    :header-rows: 1
@@ -153,19 +262,21 @@ DDTA4 closes the loop through node Z, whose crossover gm4/(2 pi C_Z) is about 18
      - least slack (UT)
    * - DDTA1 to DDTA3
      - 5 nA
-     - 54.8 to 58.1
-     - 3.70 (tt 85 C)
+     - 65.9 to 71.6
+     - 4.33 (ss, M3)
    * - DDTA4 (``ibias_fast``)
      - 30 nA
-     - 320.0 to 338.0
-     - 3.09 (tt -20 C)
+     - 350.5 to 413.1
+     - 1.08 (tt -20 C, M12); 1.40 at ss (M4)
 
-The 5 nA column is from ``signoff run signoff/ddta.toml`` (2026-12-25), the 30 nA column from ``signoff sim signoff/ddta.toml op --corner tt,ss,ff,tt_cold,tt_hot --at ibias=30n`` (2026-12-25). The 120 nA row of the configuration holds the 5 nA point.
+The 5 nA column is from ``signoff run signoff/ddta.toml`` (2026-12-25), the 30 nA column from ``signoff sim signoff/ddta.toml op --schematic --at ibias=30n`` (2026-12-25). The 120 nA row of the configuration holds the 5 nA point.
 
 Results on the schematic
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-``signoff/ddta.toml`` holds the rows below against ``build/xschem/midda.spice``, because the cell has no layout yet. The figures are from ``signoff run signoff/ddta.toml`` of 2026-12-25 (SIGNOFF OPEN), worst value per corner. Where a bench prints a figure for two solver settings (gmin 1e-15 and 1e-18) and two starting points (the operating point and the end of a transient from it that has settled to 0.1 mV over its last quarter), the range is given and the row is judged at its worst end.
+``signoff/ddta.toml`` holds the rows below against ``build/xschem/midda.spice``, because the cell has no layout yet. The figures are from ``signoff run signoff/ddta.toml`` of 2026-12-25 (SIGNOFF OPEN), worst value per corner. Where a bench prints a figure for two solver settings (gmin 1e-15 and 1e-18) and two starting points (the operating point and a transient held from it until the last quarter drifts by less than 0.1 mV), the range is given and the row is judged at its worst end.
+
+The DC benches run with abstol 1e-18 A, below the current of about 5e-18 A that 0.1 mV drives through one R_MOS at tt -20 C, and vntol 1e-8 V. reltol is 1e-5, and 1e-4 for the operating points of the offset, peak and pull benches and of the primitives' divider, because at 1e-6 ngspice finds no operating point at ss and tt -20 C on any circuit tried, and at 1e-5 none for tt sample 16. Where both converge, W moves by less than 0.03 mV. A figure from a held transient counts only where a second run of the same length, with a maximum step five times smaller, reads it within a tenth of the row's limit: 12 nA of supply current, 0.4 UT of slack, 0.1 percentage points of DC tracking, 7.5 mV of offset peak, 1.4 mV of pull, 0.05 points of THD, and for the linear range a tenth of each point's 1 % band and 15 mV of span. Otherwise the bench prints ``undecided:`` with both readings and a value that fails the row, as it does for a step that never settles. The track bench reads a held step as the mean of its last quarter and integrates with gear.
 
 .. list-table::
    :header-rows: 1
@@ -179,129 +290,118 @@ Results on the schematic
      - tt 85 C
    * - supply current (nA)
      - 120 at most
-     - 56.3
-     - 55.3
-     - 57.4
-     - 54.8
-     - 58.1
+     - 68.5
+     - 67.1
+     - 69.9
+     - 65.9
+     - 71.6
    * - least saturation slack (UT)
      - 4 at least
-     - 9.32
-     - 6.23
-     - 6.13
-     - 6.38
-     - 3.70
+     - 5.06
+     - 4.33
+     - 5.31
+     - 4.47
+     - 4.80
+   * - vs (mV), VDD - vs (UT)
+     - printed
+     - 369, 5.06
+     - 375, 4.83
+     - 363, 5.31
+     - 377, 5.65
+     - 352, 4.80
    * - bulk level above VCM (mV)
      - printed
-     - 63.1 to 63.2
-     - 151.1 to 152.9
-     - 11.7 to 11.9
-     - 32.0 to 34.0
-     - 113.6 to 113.8
+     - 2.4 to 2.5
+     - 28.3 to 28.6
+     - 0.13
+     - 0.35 to 1.3
+     - 12.0
    * - DC tracking error (%)
      - 1 at most
-     - 1.18 to 1.89
-     - 2.91 to 100
-     - 0.42 to 0.44
-     - 4.61 to 16.1
-     - 6.55 to 6.58
+     - 0.16 to 0.28, held undecided
+     - 0.19 to 2.4, held undecided
+     - 0.19 to 0.21
+     - 0.52 to 2.7, held undecided
+     - 0.59 to 0.60
    * - tracking error at 10 Hz (%)
      - 1 at most
-     - 0.33
-     - 0.44
-     - 0.45
-     - 0.40
-     - 5.55
+     - 0.46
+     - 0.48
+     - 0.43
+     - 0.48
+     - 0.94
    * - linear range (mV)
      - 150 at least
-     - 0
+     - 125, held undecided
+     - no value
+     - 150
      - no value
      - 75
-     - no value
-     - 0
    * - phase margin at 5 nA (deg)
      - 45 at least
-     - 57.2
-     - 60.0
-     - 56.3
-     - 59.5
-     - 59.6
-   * - unity-gain frequency at 5 nA (kHz)
-     - printed
-     - 2.41
-     - 2.18
-     - 2.54
-     - 2.38
-     - 2.19
+     - 50.4
+     - 53.1
+     - 51.7
+     - 55.6
+     - 59.7
    * - phase margin at 30 nA (deg)
      - 45 at least
-     - 58.6
-     - 64.5
-     - 56.3
-     - 62.7
-     - 57.4
-   * - overshoot of a 10 mV step, 5 nA / 30 nA (%)
-     - printed
-     - 10.0 / 8.5
-     - 6.9 / 2.9
-     - 11.1 / 11.0
-     - 7.5 / 4.5
-     - 11.6 / 10.6
+     - 59.2
+     - 77.0
+     - 55.8
+     - 84.8
+     - 52.8
    * - input noise, 1 Hz to 200 Hz (uV rms)
      - 168 at most (stretch)
-     - 118
-     - 119
-     - 153
-     - 103
-     - 393
+     - 115
+     - 113
+     - 164
+     - 101
+     - 214
    * - W offset, sigma of 40 samples (mV)
      - 20 at most
-     - 98.8
+     - 13.9
      -
      -
      -
-     - 125.1
+     - 19.0
+   * - largest distance of W from VCM, 40 samples, both starts (mV)
+     - 75 at most
+     - 39.9
+     -
+     -
+     -
+     - 42.1
+   * - pull of W on its bulk (mV)
+     - 14 at least
+     - 26.0
+     -
+     -
+     -
+     - 19.3
+   * - follower THD of W, 150 mVpp at 10 Hz (%)
+     - 0.5 at most
+     - 0.010
+     - 0.007
+     - 0.082
+     - 0.005
+     - 0.23
 
-The 100 % at ss is the value that the track bench prints when a held step has not settled after its last extension (1280 s). The linear range has no value at ss and tt -20 C because no operating point is found at VCM - 150 mV there. m1 and m2 from the schematic's operating point are 0.491 to 0.495 and 0.464 to 0.487 over the corners and both supplies (``make sizing``, see Sizing).
+"held undecided" means that the held steps read differently at the two time steps (at tt 0.18 % against 0.33 %), so the bench prints 100 % for them. The linear range has no value at ss and tt -20 C because no operating point is found at some steps of the stair there. m1 and m2 from the schematic's operating point are 0.40 to 0.48 and 0.35 to 0.48 over the corners and both supplies (``make sizing``, see Sizing).
 
 Misses
 ~~~~~~
 
-The supply current, both phase margins and the 10 Hz tracking at four corners are met. The rest miss, and every miss stands in ``signoff/pending`` as ``ddta:spec:ROW/schematic`` with its best figure.
+Supply current, slack, 10 Hz tracking, both phase margins, the W offset, the offset peak, the pull and the linearity are met at every corner they are held at. DC tracking and linear range miss, and stand in ``signoff/pending`` as ``ddta:spec:ROW/schematic`` with their best figures.
 
-The DC behaviour is ruled by the bulk current of the pair. It flows out through the R_MOS of each input, so every R_MOS sits at the bulk rise (63 mV at tt, 114 mV at tt 85 C, 152 mV at ss), where its conductance depends strongly on the voltage across it. A W that is a few mV away from VCM then gives the R_MOS from W a conductance that differs from that of the R_MOS on YP1, and the DC divider gains of the two sides differ by 1 % to 7 %. That difference, not the open-loop gain, sets the DC tracking error (1/(1 + A beta) is 0.1 % at tt), and it also ends the linear range at the first step. At tt 85 C the R_MOS is low enough that the divider is resistive at 10 Hz, so the same difference appears in band.
+The DC tracking error from the operating points is 0.2 % to 0.6 % at tt, ff and tt 85 C, where 1/(1 + A beta) is about 0.02 %. The rest is the difference of the two sides' DC divider gains (0.3077 against 0.3072 at tt), which the R_MOS sets, because each R_MOS works at the small bulk rise and its conductance follows the voltage across it. At ss and tt -20 C the R_MOS are in the teraohm range (4.4 TOhm at ss), the DC state hangs on femtoamperes, and the two solver settings and the held steps disagree by up to 2.5 points. The held steps at tt disagree by 0.15 points between the two time steps, more than the rule allows, so they fail as undecided. A DC figure resolved to 0.1 % of a 20 mV step needs the held state settled to about 20 uV, well below the hold's 0.1 mV drift test, and that is the next lever for the bench.
 
-The W offset is the bulk-referred offset of the first stage over beta_dc (0.094 at tt). A sensitivity run of the hand deck below (1 mV in series with each gate, reference-like sizes) gives the sinks M3, M4 the largest weight, 45 mV at W for each mV, followed by the diodes (17 mV) and M7, M8 (8.5 mV). 5 of 40 samples at tt and 9 of 40 at tt 85 C sit with W near VSS, and the one that was held for 20 s stayed there. There the R_MOS from W carries its saturated current and cannot pull bulk_n back, so the loop is open. The other samples give a sigma of 59 mV at tt and 54 mV at tt 85 C.
-
-Levers tried for the offset, each with 20 fixed-seed samples at tt, read at the end of a 300 s transient from the operating point on a hand deck of the same topology (2026-12-25, not committed):
-
-.. list-table::
-   :header-rows: 1
-
-   * - attempt
-     - sigma of the samples not at VSS (mV)
-     - samples at VSS
-   * - reference-like sizes: pair, M7 and lower devices 4/3, sinks 8/3
-     - 79
-     - 5 of 20
-   * - sinks 16/8 or 32/8, pair and M7 4/6 or 4/8, lower devices 4/3 to 8/8
-     - 49 to 58
-     - 2 to 4 of 20
-   * - smaller pair junctions: pair and M7 2/8, sinks 16/8
-     - 41 to 47
-     - 3 of 20
-   * - R_MOS of 1/8 or 2/8 (two or four pairs) with the larger devices
-     - 32 to 57
-     - 0 to 5 of 20
-
-The R_MOS attempts are not taken. The plan fixes the DDTA's R_MOS at two 0.42/4 pairs with its own resistance row, and the pair cell with four 1/8 pairs per input measured 51,130 um2 against 16,023 um2. The schematic keeps the second attempt's direction with a pair of 4/6, whose two-finger islands stay within the 15 um latch-up distance to the tap that 4/8 broke. The lever left is the one the plan names for finding 10, a pseudo-resistor whose value is held by a bias, so that the R_MOS works near zero volts and no longer sets the DC gain of each side.
-
-The slack of 3.70 UT at tt 85 C is that of M15, whose VDS is the VSG of M16. A longer or narrower M16 raises it at the cost of the second pole. The noise stretch row misses at tt 85 C (393 uV), the corner where the divider is resistive in band.
+The noise stretch row misses at tt 85 C (214 uV against 168 uV).
 
 Crossings
 ~~~~~~~~~
 
-The op and track benches were run once outside CI (``signoff sim signoff/ddta.toml op track --schematic``, 2026-12-25):
+The op, track and linearity benches were run once outside CI on a copy of the configuration with two more corners (``signoff sim`` with ``--corner ss_cold`` and ``--corner ff_hot_low``, 2026-12-25):
 
 .. list-table::
    :header-rows: 1
@@ -309,13 +409,17 @@ The op and track benches were run once outside CI (``signoff sim signoff/ddta.to
    * - point
      - result
    * - ss, -20 C, 0.5 V
-     - no operating point with the bench's solver settings; it converges at reltol 1e-4 and gmin 1e-15 with 53.4 nA, bulks at +75 mV and M11 at 2.8 UT, and fails again at gmin 1e-18
+     - no operating point at reltol 1e-5; at 1e-4 and gmin 1e-15 the supply current is 58.5 nA, vs 384 mV, and M12 keeps 1.1 UT, M3, M4 and MRF 1.3 to 1.4 UT, so the first stage has run out of headroom
    * - ff, 85 C, 0.45 V
-     - 63.7 nA; DC and 10 Hz tracking errors of 35 %, with DC divider gains of 0.171 and 0.239 on the two sides; M15 at 1.0 UT
+     - 76.9 nA; DC and 10 Hz tracking errors of 1.30 % and 1.42 %, THD 0.21 %; M15 at 2.7 UT
 
-Both are listed in ``signoff/pending`` (``tests:crossing_midda``), with no mend. The R_MOS at ff 85 C is 0.74 GOhm, below its load rule, which is the crossing that the plan names.
+Both are listed in ``signoff/pending`` (``tests:crossing_midda``), with no mend. The first schematic gave 35 % tracking error at ff 85 C 0.45 V.
 
 Tests
 ~~~~~
 
 ``tests/ddta.test`` holds the benches' own arithmetic (``benches/ddta.tcl``) and known answers of every deck on an ideal stand-in (``tests/cases/ddta/``), and checks on the schematic at tt: the 10 Hz tracking error against 1/(1 + A beta) from the printed gains, the DC error against the printed steps, the phase margin against the one implied by the step's overshoot within 5 degrees at both biases, and the sigma of the 40 offsets computed apart. Missing, garbled and duplicated figures fail with an error.
+
+``tests/two_step.test`` holds the hold and the two-step rule (``benches/hold.inc``, ``benches/decide.inc``) to given readings just inside and just past a tenth of each limit, and to RC stand-ins that settle, that keep drifting and that freeze at a level set by the time step.
+
+``tests/peak_pull.test`` holds the offset_peak and pull benches: the larger of the two starts in both orders, a sample at a rail, figures just past each limit, the undecided case, and the pull on the schematic with 4.5 GOhm in place of each R_MOS against 50 mV less R/3 times the change of the printed junction current (within 5 %, and within 0.1 % with the sources on VDD). ``tests/linearity.test`` holds the THD reader: an ideal follower reads below 0.01 %, a planted cubic term its hand-computed HD3 (1.088 %) within 10 %, and missing, garbled and uneven data fail. Failing cases that stay in are listed as ``tests:`` rows of ``signoff/pending``.

@@ -146,3 +146,54 @@ A second reading of the plan and the specification, in which nothing was simulat
      - The rule is built: ``rules/guard_rings.tcl`` with the cases nested_ok_a, nested_ok_b and nested_pair_noring of ``tests/cases/rings``. ``tests:review2_ring_floorplan`` stands for the biquad layout, not built.
 
 Two figures of the plan did not hold in the primitives' runs. A pfet R_MOS pair of 0.42/2 measures 1.67 GOhm at tt 85 C, not 8.9 GOhm, so the DDTA's R_MOS is two pairs of 0.42/4 (7.50 GOhm there). The bulk settles in seconds rather than 0.25 s at -20 C, as the first case shows, which the start-up bench must allow for.
+
+Findings of the MI-DDA probes and the DC-path review
+----------------------------------------------------
+
+Probes of the first MI-DDA schematic with other seeds, starts and tolerances, and a review of the first DC-path change, gave six more findings. The DC path that answers them (the pair's sources on the rail vs, shared sources, R_MOS at the load rule) is described in the DDTA reference under DC path.
+
+.. list-table::
+   :header-rows: 1
+
+   * - #
+     - finding
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - 17
+     - Latched MI-DDA samples are real states, not artefacts of the operating point.
+     - high
+     - Samples 10, 11, 26, 27 and 29 at tt put W 225 mV to 250 mV below VCM, and a power-up ends in the same state.
+     - Every sample is run from the operating point and from a 1 ms VDD ramp held until W settles, and every sample must lie within 75 mV of VCM.
+     - The ``offset_peak`` row (``benches/ddta_peak.sp``). On the first schematic 9 of 40 samples at tt and 16 at tt 85 C lie beyond 75 mV (up to 250 mV). On the present one none does, with 39.9 mV at tt and 42.1 mV at tt 85 C at most.
+   * - 18
+     - Loose DC tolerances freeze a bulk node at tt -20 C.
+     - high
+     - With abstol 1e-16 A and vntol 1e-6 V a held step reads 14.2 % DC tracking error at one time step and 3.6 % at another.
+     - abstol 1e-18 A and vntol 1e-8 V in every DC bench of a bulk-fed node, and a figure from a held transient counts only where two maximum steps five times apart agree within a tenth of its limit.
+     - ``benches/hold.inc`` and ``benches/decide.inc``, used by the op, track, range and divider benches, with ``tests/two_step.test``. reltol is 1e-5 (1e-4 in the offset, peak, pull and divider operating points), not 1e-6, because ngspice finds no operating point at 1e-6 at ss and tt -20 C on any circuit tried: ``tests:dc_reltol``.
+   * - 19
+     - A bias-held pseudo-resistor keeps the latch and worsens it hot.
+     - high
+     - A held 4.75 GOhm stack latches 13 of 40 samples at tt 85 C, and W moved by 150 mV shifts its bulk by only 1.2 mV there.
+     - The held R_MOS is dropped. The junction is cut instead, and a pull row holds the bulk shift that W produces.
+     - The ``pull`` row (``benches/ddta_pull.sp``, at least 14 mV), with the hand check of ``tests/peak_pull.test``. The first schematic gives 6.1 mV at tt and 3.3 mV at tt 85 C, the present one 26.0 mV and 19.3 mV.
+   * - 20
+     - A held divider is resistive and nonlinear in band when hot.
+     - high
+     - A follower with 150 mVpp at 10 Hz gives 7.7 % THD at W at tt 85 C.
+     - A linearity row: follower THD of W at 150 mVpp and 10 Hz of 0.5 % at most at every corner.
+     - The ``linearity`` row (``benches/ddta_linearity.sp``, ``benches/thd.tcl``, ``tests/linearity.test``). The first schematic gives 0.91 % at tt 85 C, the present one 0.23 %.
+   * - 21
+     - A series stack on one held gate does not split its voltage.
+     - medium
+     - Two held devices at 4 UT take 0.7 UT and 3.3 UT, so the stack still saturates near UT/R0.
+     - Dropped with finding 19.
+     - none needed
+   * - 22
+     - A peak of 150 mV leaves no room for the signal.
+     - medium
+     - A W at VCM + 140 mV passes a 150 mV peak row, and VO2 then swings 215 mV above VCM with 150 mVpp.
+     - The peak row is 75 mV, the DDA's 150 mV linear range less the 75 mV amplitude.
+     - The ``offset_peak`` row at 75 mV.

@@ -261,7 +261,7 @@ Horizontal met2 rails run under and over the islands (sources below, drains, gat
 
 The ``divider`` bench holds ``bdpair_p_n3_cb0p5`` with its sources at VDD, its gates and drains at VCM and all inputs at VCM, and reports the rise of the bulk above VCM (``bulk_mv``), the in-band gain of one input at 100 Hz (``beta_ac``) and the DC gain of a 10 mV step on that input (``beta_dc``). The rise and the in-band gain are stretch rows of ``signoff/primitives.toml``, and the DC gain is printed only.
 
-The bulk nodes hang on teraohms, so their DC state depends on the solver at ss and at -20 C. The bench therefore prints each DC figure four times, at gmin of 1e-15 and of 1e-18, each from the operating point and from the end of a transient that starts there. The transient runs 400 s, then 1600 s, then 6400 s, until its last quarter moves by less than 0.1 mV. If it still moves after 6400 s, the bench prints 1e6 and -1e6 for both figures, which fails any row. signoff judges a row at the worst of the values. The solver settings are fixed in the deck:
+The bulk nodes hang on teraohms, so their DC state depends on the solver at ss and at -20 C. The bench therefore prints each DC figure four times, at gmin of 1e-15 and of 1e-18, each from the operating point and from the end of a transient that starts there. The transient runs 400 s, then 1600 s, then 6400 s, until its last quarter moves by less than 0.1 mV. If it still moves after 6400 s, the bench prints 1e6 and -1e6 for both figures, which fails any row. A settled transient is run again over the same length with a maximum step five times smaller, and where the two readings differ by more than 20 mV of bulk rise or 0.004 of DC gain (a tenth of the 200 mV row and of the 0.30 to 0.34 window), the bench prints ``undecided:`` and the same failing values. signoff judges a row at the worst of the values. The solver settings are fixed in the deck:
 
 .. list-table::
    :header-rows: 1
@@ -269,9 +269,9 @@ The bulk nodes hang on teraohms, so their DC state depends on the solver at ss a
    * - setting
      - value
      - reason
-   * - abstol, reltol
-     - 1e-15, 1e-4
-     - bulk currents are a few femtoamperes
+   * - abstol, reltol, vntol
+     - 1e-18, 1e-6, 1e-8
+     - abstol below the current that 0.1 mV drives through the R_MOS at tt -20 C
    * - itl1, itl2
      - 5000, 5000
      - the operating point of the extracted pair at tt -20 C takes about 2300 Newton iterations
@@ -279,13 +279,13 @@ The bulk nodes hang on teraohms, so their DC state depends on the solver at ss a
      - gear
      - trapezoidal steps ring on the bulk by up to 0.7 mV at -20 C
    * - TMAX
-     - 1 % of the transient
-     - set explicitly, as in every transient bench
+     - a 400th of the transient, then a 2000th
+     - set explicitly, as in every transient bench, and the two runs must agree
    * - optran
      - off
      - the state that ngspice's transient fallback leaves is no operating point, so a failed operating point ends the run in error
 
-Figures from ``signoff sim signoff/primitives.toml divider settling`` and the same command with ``--schematic`` (signoff 1.6c, 2026-12-25). The schematic is the proc-written netlist. Where a cell shows one value, the four readings agree within 1 %.
+Figures from ``signoff sim signoff/primitives.toml divider settling`` and the same command with ``--schematic`` (signoff 1.6c, 2026-12-25). The schematic is the proc-written netlist. These figures were taken with abstol 1e-15 and reltol 1e-4 and TMAX of 1 %. With the settings above, the schematic pair reads the same bulk rise at tt (41.92 mV) but has no operating point at ss and tt -20 C, and at ff the bench runs past the 30 minutes that signoff allows a run (``signoff sim signoff/primitives.toml divider settling --schematic`` at each corner, 2026-12-25). Where a cell shows one value, the four readings agree within 1 %.
 
 .. list-table::
    :header-rows: 1

@@ -95,7 +95,7 @@ Design table
    * - C_Z, the node Z capacitance that the fast bias is held against
      - 0.67 pF
    * - divider of each input device
-     - three 0.5 pF MIM units (15.62 um), one R_MOS of two pfet pairs 0.42/4 per input
+     - three 0.5 pF MIM units (15.62 um), one R_MOS of two pfet pairs 0.42/2.8 per input
    * - MI-DDA
      - the device table below, IBIAS 5 nA, Cc 3 pF, 10 pF on W
    * - fast bias of DDTA4's MI-DDA (``ibias_fast``)
@@ -108,7 +108,7 @@ Design table
 MI-DDA
 ------
 
-The ``dda`` section of the table lists every instance of ``.subckt midda`` and the fingers of the pair inside ``xpair``. The script reads the netlist, joins continuation lines, follows ``xpair`` into ``bdpair_p_n3_d4x6`` and holds each instance to its type, W, L, nf, m and nets. A device that is missing, differs or is not in the table stops the script with its name, the first in table order (tests ``netlist-*``). The pair's own R_MOS devices and C_B units are held to the divider section by size and count (24 and 6), a ``mult`` must equal ``m``, and the Cc units must add up to the table's Cc.
+The ``dda`` section of the table lists every instance of ``.subckt midda`` and the fingers of the pair inside ``xpair``. The script reads the netlist, joins continuation lines, follows ``xpair`` into ``bdpair_p_n3_d12x3_sh`` and holds each instance to its type, W, L, nf, m and nets. A device that is missing, differs or is not in the table stops the script with its name, the first in table order (tests ``netlist-*``). The pair's own R_MOS devices and C_B units are held to the divider section by size and count (24 and 6), a ``mult`` must equal ``m``, and the Cc units must add up to the table's Cc.
 
 .. list-table::
    :header-rows: 1
@@ -121,33 +121,33 @@ The ``dda`` section of the table lists every instance of ``.subckt midda`` and t
      - reference (Table 2)
    * - XPAIR XMA0, XMA1
      - pfet
-     - 4/6 each
+     - 12/3 each
      - M1A, output fingers of side A
-     - da kb VDD bulk_n
+     - da kb vs bulk_n
      - 16/3
    * - XPAIR XMA2, XMA3
      - pfet
-     - 4/6 each
+     - 12/3 each
      - M2A, diode fingers of side A
-     - ka ka VDD bulk_n
+     - ka ka vs bulk_n
      - 16/3
    * - XPAIR XMB0, XMB1
      - pfet
-     - 4/6 each
+     - 12/3 each
      - M1B
-     - db ka VDD bulk_p
+     - db ka vs bulk_p
      - 16/3
    * - XPAIR XMB2, XMB3
      - pfet
-     - 4/6 each
+     - 12/3 each
      - M2B
-     - kb kb VDD bulk_p
+     - kb kb vs bulk_p
      - 16/3
    * - XM7, XM8
      - pfet
-     - 4/6
+     - 12/3
      - upper cross-coupled pair
-     - ka kb VDD bulk_n, kb ka VDD bulk_p
+     - ka kb vs bulk_n, kb ka vs bulk_p
      - 8/3
    * - XM3, XM4
      - nfet
@@ -157,19 +157,19 @@ The ``dda`` section of the table lists every instance of ``.subckt midda`` and t
      - 8/3
    * - XM5, XM6
      - nfet
-     - 4/3, m = 2
+     - 6/4.5, m = 2
      - lower diodes
      - da da VSS VSS, db db VSS VSS
      - 8/3
    * - XM9, XM10
      - nfet
-     - 4/3
+     - 6/4.5
      - lower cross-coupled pair
      - da db VSS VSS, db da VSS VSS
      - 4/3
    * - XM11, XM12
      - nfet
-     - 4/3, m = 2
+     - 6/4.5, m = 2
      - mirrors of M6 and M5
      - n2 db VSS VSS, n1 da VSS VSS
      - 8/3
@@ -181,7 +181,7 @@ The ``dda`` section of the table lists every instance of ``.subckt midda`` and t
      - 16/3
    * - XM16
      - pfet
-     - 16/3, m = 6
+     - 12/6, m = 6
      - second stage
      - W n1 VDD VDD
      - 6 x 16/3
@@ -197,6 +197,30 @@ The ``dda`` section of the table lists every instance of ``.subckt midda`` and t
      - IBIAS diode
      - IBIAS IBIAS VSS VSS
      - 8/3
+   * - XMRF
+     - nfet
+     - 16/8
+     - mirror of IBIAS into the rail's diode
+     - pf IBIAS VSS VSS
+     - not in the reference
+   * - XMP
+     - pfet
+     - 16/8
+     - diode of the rail, gate of MF and MS
+     - pf pf VDD VDD
+     - not in the reference
+   * - XMF
+     - pfet
+     - 16/8, m = 5
+     - feed of vs
+     - vs pf VDD VDD
+     - not in the reference
+   * - XMS
+     - pfet
+     - 40/1
+     - shunt follower of vs, own n-well
+     - VSS pf vs vs
+     - not in the reference
    * - XCc1 to XCc6
      - MIM 15.62 x 15.62
      - 0.5 pF each
@@ -204,9 +228,9 @@ The ``dda`` section of the table lists every instance of ``.subckt midda`` and t
      - n1 W
      - Cc = 6 pF
 
-The pair and M7, M8 are drawn at half the reference's width and twice its length, and Cc at half its value. M3, M4, M13 and MB are drawn at twice the reference's width and a length of 8 um, and M14, M15 at its width and the same length. The pair's sizes were chosen for the offset of W, with the longer fingers and the larger sinks M3 and M4, at the cost of a 3 pF Cc. The ratios that set m1 and m2 (M9 to M5 and M7 to M2) are those of the reference, 1/2 each, and each C_B unit is the reference's 0.5 pF.
+The pair is drawn at the reference's length and three quarters of its width, M7 and M8 at 1.5 times its width, and Cc at half its value. M3, M4, M13 and MB are drawn at twice the reference's width and a length of 8 um, and M14, M15 at its width and the same length. The ratios that set m1 and m2 (M9 to M5 and M7 to M2) are those of the reference, 1/2 each, and each C_B unit is the reference's 0.5 pF. The pair and M7, M8 take their sources from the rail vs of MRF, MP, MF and MS (see Source rail).
 
-Each deck holds the MI-DDA with every Y input at VCM (YP1 through a source that steps and carries the AC signal), IBIAS drawn from the MI-DDA's own supply and 10 pF on W. W feeds the third input of side A inside the cell, so this is the unity-gain connection. From the first operating point the deck reads gm, gmbs, gds and id of each role by instance (for example ``@m.xdut.xm9.msky130_fd_pr__nfet_01v8_lvt[gm]`` and ``@m.xdut.xpair.xma0.msky130_fd_pr__pfet_01v8_lvt[gm]``), summed over the fingers of a role. ngspice reports an instance's figures with its m included (XM13 shows 30 nA at IBIAS 5 nA). The supply current counts IBIAS. The bulk levels of both sides and the DC level of W are read against VCM.
+Each deck holds the MI-DDA with every Y input at VCM (YP1 through a source that steps and carries the AC signal), IBIAS drawn from the MI-DDA's own supply and 10 pF on W. W feeds the third input of side A inside the cell, so this is the unity-gain connection. From the first operating point the deck reads gm, gmbs, gds and id of each role by instance (for example ``@m.xdut.xm9.msky130_fd_pr__nfet_01v8_lvt[gm]`` and ``@m.xdut.xpair.xma0.msky130_fd_pr__pfet_01v8_lvt[gm]``), summed over the fingers of a role. ngspice reports an instance's figures with its m included (XM13 shows 30 nA at IBIAS 5 nA). The supply current counts IBIAS. The bulk levels of both sides and the DC level of W are read against VCM, and vs is read as it stands (``vs_mv``). The same operating point gives gm, gmbs, gds and id of MP, MF and MS, which enter no equation.
 
 beta_dc is the move of bulk_p over a 10 mV step of YP1, from operating points at gmin 1e-15 and 1e-18, and the worse of the two is kept, together with the larger DC input load. beta at f0 and the input capacitance come from an AC run at 200 Hz. The same AC run gives the loop gain of the unity-gain connection as v(bulk_n)/(v(bulk_p) - v(bulk_n)), because bulk_n is driven by W alone, and an AC run at 10 uHz gives it at DC. These simulated loop gains are printed beside equation (4). The deck ends with the follower's bandwidth at IBIAS and at the fast bias (see Cc and fast bias).
 
@@ -228,11 +252,11 @@ ISET is searched at tt and 0.5 V. Each pass runs the deck, finds the trims, pred
    * - result (``make sizing``, 2026-12-25)
      - value
    * - ISET
-     - 5.270 nA, reached in four passes from 4.5 nA
+     - 5.274 nA, reached in four passes from 4.5 nA
    * - MO-TA gm at tt
-     - 26.205 nS, against 28.167 nS from equation (8)
+     - 26.221 nS, against 28.184 nS from equation (8)
    * - gm1/gm3, the output mirror ratio of DDTA1
-     - 1.025
+     - 1.024
    * - C2/C1
      - 1.074, so C2 = 21.5 pF (43 units of 0.5 pF)
 
@@ -241,7 +265,7 @@ ISET lies above the plan's 4 nA to 5 nA because the degenerated stage passes 4k/
 MI-DDA at every point
 ---------------------
 
-.. list-table:: MI-DDA from the schematic, ``make sizing``, 2026-12-25
+.. list-table:: MI-DDA from the schematic, decks of ``make sizing``, 2026-12-25
    :header-rows: 1
 
    * - corner
@@ -257,118 +281,197 @@ MI-DDA at every point
      - supply nA
    * - tt
      - 0.50
-     - 0.493
-     - 0.487
-     - 69.3 dB
-     - 60.6 dB
-     - 21.6 dB
-     - 60.1 dB
-     - +63.2, +63.2 (+63.1 at gmin 1e-18)
-     - +0.9
-     - 56.3
+     - 0.477
+     - 0.483
+     - 72.5 dB
+     - 74.8 dB
+     - 21.0 dB
+     - 70.4 dB
+     - +2.4, +2.3
+     - -0.5
+     - 68.5
    * - ss
      - 0.50
-     - 0.492
-     - 0.487
-     - 68.6 dB
-     - 46.0 dB
-     - 20.6 dB
-     - 46.1 dB
-     - +151.2, +151.3 (+152.5 at gmin 1e-18)
-     - +7.7
-     - 55.3
+     - 0.473
+     - 0.482
+     - 69.5 dB
+     - 64.8 dB
+     - 20.1 dB
+     - 61.7 dB
+     - +28.3, +28.1 (+28.5, +28.3 at gmin 1e-18)
+     - -1.6
+     - 67.1
    * - ff
      - 0.50
-     - 0.494
-     - 0.472
-     - 67.3 dB
-     - 66.9 dB
-     - 22.0 dB
-     - 65.8 dB
-     - +11.7, +11.9
-     - +0.5
-     - 57.4
+     - 0.479
+     - 0.452
+     - 71.5 dB
+     - 74.3 dB
+     - 21.1 dB
+     - 71.2 dB
+     - +0.1, -0.0
+     - -0.4
+     - 69.9
    * - tt -20 C
      - 0.50
-     - 0.492
-     - 0.487
-     - 67.9 dB
-     - 62.7 dB
-     - 21.3 dB
-     - 62.4 dB
-     - +33.0, +33.1 (+32.7 at gmin 1e-18)
-     - +2.8
-     - 54.8
+     - 0.464
+     - 0.480
+     - 67.3 dB
+     - 69.7 dB
+     - 20.0 dB
+     - 64.0 dB
+     - +0.5, +0.3 (+1.4, +1.2 at gmin 1e-18)
+     - +0.3
+     - 65.9
    * - tt 85 C
      - 0.50
-     - 0.495
-     - 0.464
-     - 61.2 dB
-     - 47.6 dB
-     - 20.2 dB
-     - 47.0 dB
-     - +113.6, +113.8
-     - +4.5
-     - 58.1
+     - 0.479
+     - 0.351
+     - 68.4 dB
+     - 67.9 dB
+     - 19.0 dB
+     - 64.0 dB
+     - +12.0, +11.8
+     - -1.0
+     - 71.6
    * - tt
      - 0.45
-     - 0.492
-     - 0.486
-     - 68.2 dB
-     - 61.9 dB
-     - 21.2 dB
-     - 61.3 dB
-     - +46.3, +46.4
-     - +0.6
-     - 55.8
+     - 0.460
+     - 0.482
+     - 70.3 dB
+     - 72.9 dB
+     - 19.7 dB
+     - 68.0 dB
+     - +1.2, +1.0
+     - -0.6
+     - 67.7
    * - ss
      - 0.45
-     - 0.491
-     - 0.482
-     - 65.4 dB
-     - 45.4 dB
-     - 20.0 dB
-     - 45.4 dB
-     - +128.2, +128.3 (+129.2 at gmin 1e-18)
-     - +3.3
-     - 54.7
+     - 0.444
+     - 0.442
+     - 58.9 dB
+     - 55.6 dB
+     - 17.2 dB
+     - 49.7 dB
+     - +18.3, +17.8 (+18.7, +18.1 at gmin 1e-18)
+     - -3.1
+     - 65.6
    * - ff
      - 0.45
-     - 0.493
-     - 0.474
-     - 66.5 dB
-     - 67.1 dB
-     - 21.7 dB
-     - 66.2 dB
-     - +6.5, +6.7
-     - +0.4
-     - 56.8
+     - 0.467
+     - 0.458
+     - 70.4 dB
+     - 73.2 dB
+     - 20.2 dB
+     - 70.0 dB
+     - +0.1, -0.1
+     - -0.5
+     - 69.2
    * - tt -20 C
      - 0.45
-     - 0.491
-     - 0.484
-     - 63.7 dB
-     - 61.0 dB
-     - 20.6 dB
-     - 59.9 dB
-     - +21.4, +21.5 (+20.5 at gmin 1e-18)
-     - +2.8
-     - 54.1
+     - 0.400
+     - 0.417
+     - 52.3 dB
+     - 54.4 dB
+     - 14.7 dB
+     - 45.0 dB
+     - -0.2, -1.2 (+1.1, +0.1 at gmin 1e-18)
+     - -3.4
+     - 63.6
    * - tt 85 C
      - 0.45
-     - 0.495
-     - 0.465
-     - 60.4 dB
-     - 49.5 dB
-     - 20.0 dB
-     - 48.6 dB
-     - +93.0, +93.3
-     - +3.2
-     - 57.6
+     - 0.472
+     - 0.366
+     - 67.6 dB
+     - 68.0 dB
+     - 18.6 dB
+     - 65.3 dB
+     - +5.9, +5.6
+     - -1.0
+     - 70.9
 
-m1 stays at 0.491 to 0.495 and m2 at 0.464 to 0.487, below the 0.5 of the sizes. m2 is lowest at tt 85 C (0.464 and 0.465) and at ff (0.472 and 0.474). The DC loop gain from equation (4) agrees with the simulated one within 1.2 dB. Both stay above the 99 (40 dB) that 1 % tracking needs, and both are lowest at ss 0.45 V (45.4 dB), where beta_dc is 0.027 (0.020 at ss 0.5 V).
+The run of ``make sizing`` stops at ss 0.45 V (see Cc and fast bias), so the table is read from the decks that it wrote, the first four points from its own run and the others run as written with the same ngspice.
 
-The in-band Aβ of equation (4) is the DC gain times beta at f0, 60.4 dB to 69.3 dB. The simulated loop gain at 200 Hz is only 20.0 dB to 22.0 dB, because equation (4) leaves out the MI-DDA's poles and the first of them, set by Cc, lies far below f0. Both sides' bulk levels rise alike, from 6.5 mV at ff and 0.45 V to 151 mV at ss and 0.5 V, and W sits between +0.4 mV and +7.7 mV of VCM.
+m1 stays at 0.400 to 0.479 and m2 at 0.351 to 0.483, below the 0.5 of the sizes. m1 is lowest at tt -20 C and 0.45 V, and m2 at tt 85 C (0.351 and 0.366) and at ss 0.45 V (0.442). The DC loop gain from equation (4) lies 2.7 dB to 9.4 dB above the simulated one, furthest at tt -20 C and 0.45 V. The simulated one stays above the 99 (40 dB) that 1 % tracking needs and is lowest there (45.0 dB).
+
+The in-band Aβ of equation (4) is the DC gain times beta at f0, 52.3 dB to 72.5 dB. The simulated loop gain at 200 Hz is only 14.7 dB to 21.1 dB, because equation (4) leaves out the MI-DDA's poles and the first of them, set by Cc, lies far below f0. Both sides' bulk levels rise alike, from about 0 mV at ff and at tt -20 C to 28 mV at ss and 0.5 V, and W sits between -3.4 mV and +0.3 mV of VCM.
+
+Source rail
+-----------
+
+MRF mirrors IBIAS into the diode MP, MF (m = 5) feeds vs from VDD, and MS takes from vs whatever the pair and M7, M8 do not draw. The gates of MF and MS are on MP's diode node, so vs lies below VDD by the difference of the VSG of MP and MS. The deck prints vs, the script prints it with VDD - vs in UT on each point's line, and ``design/predictions.csv`` carries both (``vs_mv``, ``vdd_vs_ut``).
+
+.. list-table:: source rail, decks of ``make sizing``, 2026-12-25
+   :header-rows: 1
+
+   * - corner
+     - VDD
+     - vs mV
+     - VDD - vs mV
+     - VDD - vs UT
+     - MP, MF, MS nA
+   * - tt
+     - 0.50
+     - 369.2
+     - 130.8
+     - 5.06
+     - 4.95, 24.20, 7.81
+   * - ss
+     - 0.50
+     - 375.1
+     - 124.9
+     - 4.83
+     - 4.83, 23.40, 7.66
+   * - ff
+     - 0.50
+     - 362.6
+     - 137.4
+     - 5.31
+     - 5.05, 24.94, 7.79
+   * - tt -20 C
+     - 0.50
+     - 376.7
+     - 123.3
+     - 5.65
+     - 4.73, 22.85, 7.61
+   * - tt 85 C
+     - 0.50
+     - 351.8
+     - 148.2
+     - 4.80
+     - 5.12, 25.48, 7.10
+   * - tt
+     - 0.45
+     - 321.6
+     - 128.4
+     - 4.96
+     - 4.90, 23.90, 7.99
+   * - ss
+     - 0.45
+     - 328.6
+     - 121.4
+     - 4.69
+     - 4.68, 22.64, 7.87
+   * - ff
+     - 0.45
+     - 315.1
+     - 134.9
+     - 5.22
+     - 5.01, 24.68, 8.00
+   * - tt -20 C
+     - 0.45
+     - 331.4
+     - 118.6
+     - 5.44
+     - 4.49, 21.62, 7.92
+   * - tt 85 C
+     - 0.45
+     - 304.8
+     - 145.2
+     - 4.70
+     - 5.08, 25.26, 7.35
+
+VDD - vs stays within 4.7 UT to 5.7 UT, 119 mV to 148 mV, and follows the supply by less than 5 mV from 0.5 V to 0.45 V. In weak inversion the difference of the two VSG is n UT ln((I_MP/S_MP)/(I_MS/S_MS)). With the currents of the tt deck and n of MP from its gm and id (1.78) that gives 117 mV against the 131 mV of the deck. The rest comes from the different lengths of MP (8 um) and MS (1 um) and their different n (MS 1.52). Test ``rail-hand`` holds the deck to the hand value within 20 %.
 
 Cc and fast bias
 ----------------
@@ -377,7 +480,7 @@ The loop's unity-gain frequency is β Gm1/Cc and the output pole is gm16/CL. A p
 
   Cc >= 2 β Gm1 CL / gm16
 
-with β = 1/3 from equation (3), the largest divider gain, CL = 10 pF and Gm1 = 2 gmb1/((1 - m1)(1 - m2)) from the schematic's figures. The script computes it at every point at IBIAS and stops when the table's Cc is below it (tests ``cc-check-under``, ``cc-check-over``). The least Cc runs from 1.502 pF (ss, 0.45 V) to 1.799 pF (ff, 0.5 V), so 3 pF holds at every point. The estimate leaves out the poles at the PPF nodes, which the longer devices lower, so Cc is set by the stability bench instead: 3 pF gives a phase margin of 56.3 degrees at worst at both bias points (``signoff run signoff/ddta.toml``, 2026-12-25, see MIMO-DDTA).
+with β = 1/3 from equation (3), the largest divider gain, CL = 10 pF and Gm1 = 2 gmb1/((1 - m1)(1 - m2)) from the schematic's figures. The script computes it at every point at IBIAS and stops when the table's Cc is below it (tests ``cc-check-under``, ``cc-check-over``). The least Cc runs from 1.184 pF (tt -20 C, 0.45 V) to 1.949 pF (ff, 0.5 V) in the decks of ``make sizing`` (2026-12-25), so 3 pF holds at every point. The estimate leaves out the poles at the PPF nodes, which the longer devices lower, so Cc is set by the stability bench instead: 3 pF gave a phase margin of 56.3 degrees at worst at both bias points on the MI-DDA before the source rail (``signoff run signoff/ddta.toml``, 2026-12-25, see MIMO-DDTA).
 
 DDTA4's MI-DDA sits inside the Z loop, whose crossover is gm4/(2π C_Z), with gm4 the MO-TA gm at ISET sqrt(10) from a second MO-TA input stage at that current in the same deck. The follower's -3 dB bandwidth f_fast at ``ibias_fast`` must reach 1.5 times that crossover:
 
@@ -385,10 +488,12 @@ DDTA4's MI-DDA sits inside the Z loop, whose crossover is gm4/(2π C_Z), with gm
 
 The deck measures the bandwidth of W over YP1 in the unity-gain connection with 10 pF on W, by an AC run from 10 Hz to 1 MHz, first at IBIAS and then at ``ibias_fast`` from a new operating point. The bandwidth at IBIAS is read but enters no rule. The script computes the ratio at every point and prints the least with its point. When that is below 1.5 it prints a line that begins ``sizing: miss:`` and goes on, so the predictions are still written (tests ``fast-*`` and ``predictions-fast-bias``).
 
-With ``ibias_fast`` at 30 nA (6 x IBIAS) the follower reaches only 0.25 to 1.32 times the Z loop's crossover, worst at ss 0.45 V (0.246) and tt -20 C 0.45 V (0.250). The 1.5 margin is missed at every point, and the ``make sizing`` run prints the miss. The Z loop is left to the DDTA's Z-loop bench.
+With ``ibias_fast`` at 30 nA (6 x IBIAS) the follower reaches only 0.12 to 1.15 times the Z loop's crossover where it follows at all, and the 1.5 margin is missed at every point. At ss and at tt -20 C, both at 0.45 V, it does not follow. MP cannot carry 30 nA with the 0.45 V supply there, so pf falls to 18 mV at ss and 11 mV at tt -20 C, the first stage is starved and W sits at 13 mV and 10 mV, with a gain from YP1 at 10 Hz of -19 dB and -29 dB. The ``meas`` of the -3 dB point then finds no crossing, ngspice reports an error, and ``make sizing`` stops at ss 0.45 V without writing ``design/predictions.csv`` (2026-12-25). The Z loop is left to the DDTA's Z-loop bench.
 
 Predictions
 -----------
+
+``design/predictions.csv`` is still the file written for the MI-DDA before the source rail, because ``make sizing`` does not complete on the current schematic (see Cc and fast bias). It has neither ``vs_mv`` nor ``vdd_vs_ut``, and ``make check-design`` and test ``predictions-rail`` fail until it is written again.
 
 .. list-table:: ``design/predictions.csv``, ``make sizing``, 2026-12-25
    :header-rows: 1
@@ -521,6 +626,6 @@ Limits of the prediction
 ------------------------
 
 - The tracking alpha of each DDTA takes equation (4), the DC open-loop gain, with beta at f0. The MI-DDA's own poles are not modelled, so alpha is set by a loop gain of 60 dB to 69 dB where the simulated loop gain at f0 is 20 dB to 22 dB and in quadrature.
-- The follower at ``ibias_fast`` reaches only 0.25 to 1.32 times the Z loop's crossover and misses the 1.5 margin at every point. The Z loop is left to the DDTA's Z-loop bench. At the fast bias the deck reads the bandwidth alone, and the Cc rule, W, the bulk levels and the supply current are taken at IBIAS only.
+- The follower at ``ibias_fast`` reaches only 0.12 to 1.15 times the Z loop's crossover, misses the 1.5 margin at every point and does not follow at ss and tt -20 C at 0.45 V. The Z loop is left to the DDTA's Z-loop bench. At the fast bias the deck reads the bandwidth alone, and the Cc rule, W, the bulk levels and the supply current are taken at IBIAS only.
 - The MO-TA degeneration is drawn as two triode devices in parallel between the sources of the input pair, each in the well of one input. That arrangement gives the factor 4k/(4k + 1) of equation (8). Its drains are held at VCM.
 - The bulk levels at ss and tt -20 C are one solution of an ill-conditioned state and are shown with their spread over two solver settings. The second starting point that the plan asks of DC benches, the end of a long transient, is not run here.

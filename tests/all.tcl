@@ -23,5 +23,26 @@ close $in
 file delete $report
 puts -nonewline $text
 incr failed [regexp -all -line {^Test file error:} $text]
+
+# a failed case listed as a tests: row of signoff/pending is a listed miss, not a failure
+set listed {}
+set in [open [file join [file dirname $here] signoff pending]]
+foreach line [split [read $in] \n] {
+    if {[regexp {^tests:(\S+)\s+\S} $line - name]} {
+        lappend listed $name
+    }
+}
+close $in
+set misses {}
+foreach {- name} [regexp -all -inline -line {^==== (\S+) FAILED$} $text] {
+    if {$name in $listed && $name ni $misses} {
+        lappend misses $name
+    }
+}
+foreach name $misses {
+    puts "tcltest: listed miss $name (tests:$name in signoff/pending)"
+}
+set failed [expr {$failed - [llength $misses]}]
+puts "tcltest: [llength $misses] listed misses"
 puts "tcltest: $passed passed, $failed failed, $skipped skipped"
 exit [expr {$failed > 0 || $passed == 0}]

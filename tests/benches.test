@@ -8,7 +8,7 @@ proc bench_run {deck stub} {
     global root
     set dir [makeDirectory bench_case]
     set in [open [file join $root benches $deck]]
-    set lines [split [read $in] \n]
+    set lines [split [string map [list \$ROOT $root] [read $in]] \n]
     close $in
     set text [join [linsert $lines 1 ".param vdd=0.5" ".include [file join $root tests cases benches $stub]"] \n]
     set out [open [file join $dir deck.sp] w]
@@ -57,8 +57,8 @@ test divider-dc-known {the divider bench reads the resistive gain 1/3 at DC, fou
 } {ok ok ok ok}
 
 test divider-level-known {the divider bench reads no bulk rise without a junction, four times} {
-    rounded [dict get [run_bench bdpair_divider.sp divider_ideal.spice] bulk_mv]
-} {0.000 0.000 0.000 0.000}
+    lmap value [dict get [run_bench bdpair_divider.sp divider_ideal.spice] bulk_mv] {expr {abs($value) < 5e-4}}
+} {1 1 1 1}
 
 # the transients run 400 s, then 1600 s, then 6400 s, until the last
 # quarter moves by less than 0.1 mV

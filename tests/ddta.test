@@ -28,7 +28,7 @@ proc run_standin {bench {changes {}}} {
     set dir [makeDirectory ddta_$bench]
     write_file [file join $dir .spiceinit] "set num_threads=1\nset numdgt=10\n"
     write_file [file join $dir standin.spice] [string map $changes [read_file $standin]]
-    set lines [split [read_file [file join $root benches ddta_$bench.sp]] \n]
+    set lines [split [string map [list \$ROOT $root] [read_file [file join $root benches ddta_$bench.sp]]] \n]
     set deck [join [linsert $lines 1 ".param vdd=0.5" ".temp 27" ".include standin.spice"] \n]
     write_file [file join $dir deck.sp] $deck
     set here [pwd]
@@ -221,7 +221,7 @@ test range-main-nothing {a run folder without data is refused} -body {
 } -returnCodes error -match glob -result {no stair data in *nothing}
 
 # bench decks on the ideal stand-in
-test op-standin {55 nA from VDD and the slack of da, 50 mV below VDD, at every setting and start} {
+test op-standin {55 nA from VDD and the slack of the feed, vs 50 mV below VDD, at every setting and start} {
     set figures [ddta::figures [run_standin op] {supply_current_na 4 slack_ut 4 bulk_p_mv 4 bulk_n_mv 4}]
     set thermal [expr {8.617333e-5 * 300.15}]
     list [lsort -unique [lmap value [dict get $figures supply_current_na] {near $value 55 1e-6}]] \
@@ -260,6 +260,18 @@ test range-standin-inside {A beta of 100 keeps the whole 150 mV, in the sweeps a
 test range-standin-past {A beta of 98 fails the 1 % band at the first point} {
     dict get [ddta::figures [run_standin range {{standin_gain = 300} {standin_gain = 294}}] {linear_range_mv 4}] linear_range_mv
 } {0.0 0.0 0.0 0.0}
+
+# bulk_p on 100 TOhm with a capacitive gain of 1/2 against a resistive 1/3, behind a 1 Ohm probe,
+# so that each held step freezes at a level set by the time step
+test range-standin-frozen {held points whose two steps disagree count as unsettled, so only the operating points keep 150 mV} {
+    set changes {{Cp1 YP1 bulk_p 0.5p} {Cp1 YP1 bulk_p 1p} {Rp1 YP1 bulk_p 1T} {Rp1 YP1 bulk_p 100T}
+        {Rp2 YP2 bulk_p 1T} {Rp2 YP2 bulk_p 100T} {Rp3 VCM bulk_p 1T} {Rp3 VCM bulk_p 100T}
+        {Gfirst} {Rprobe bulk_p probe 1
+Gfirst}}
+    set log [run_standin range $changes]
+    list [expr {[regexp -all -line {^undecided: deviation_mv at } $log] > 0}] \
+        [dict get [ddta::figures $log {linear_range_mv 4}] linear_range_mv]
+} {1 {150.0 150.0 0.0 0.0}}
 
 test track-standin-past {A beta of 98 reads just past 1 %} {
     set figures [ddta::figures [run_standin track {{standin_gain = 300} {standin_gain = 294}}] {track_dc_pct 4}]

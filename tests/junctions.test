@@ -120,19 +120,40 @@ test agreement-no-file {a missing log is an error} {
 } 1
 
 # the pair as its proc writes it, with and without junctions, and as Magic
-# extracts its layout (build/prims, from make layout)
+# extracts its layout (build/prims, from make layout); the same for the
+# diode pair with shared sources
 set cell bdpair_p_n3_cb0p5
-set geometry_cells {bdpair_p_n3_cb0p5 bdpair_n_n3_cb0p5 bdpair_p_n4_l4 rmos_p_1x8_s4 mirror_n_1x1x1_sc8 mirror_p_112_l0p35}
+set shared_cell bdpair_p_n3_d4x6_sh
+set geometry_cells {bdpair_p_n3_cb0p5 bdpair_n_n3_cb0p5 bdpair_p_n4_l4 rmos_p_1x8_s4 mirror_n_1x1x1_sc8 mirror_p_112_l0p35
+    bdpair_p_n3_d4x6 bdpair_p_n3_d4x6_sh bdpair_p_n3_d12x3_sh rmos_p_0p42x2p8_s2}
 set work [makeDirectory junctions_case]
 
-proc proc_netlist {name} {
+proc proc_cell {name} {
     foreach {proc cell params} $prim::sweep {
         if {$cell eq $name} {
-            set made [prim::$proc $name $params]
-            return [join [concat [list "* $name" ".subckt $name [join [dict get $made ports]]"] [dict get $made body] {.ends}] \n]
+            return [prim::$proc $name $params]
         }
     }
     error "no sweep point $name"
+}
+
+proc proc_netlist {name} {
+    set made [proc_cell $name]
+    return [join [concat [list "* $name" ".subckt $name [join [dict get $made ports]]"] [dict get $made body] {.ends}] \n]
+}
+
+# the divider bench on a pair: its ports in order, RING on ground and every
+# diode node held at VCM like the gates
+proc divider_bench {name} {
+    global root
+    set bench [split [string map [list \$ROOT $root] [read_text [file join $root benches bdpair_divider.sp]]] \n]
+    set ports [dict get [proc_cell $name] ports]
+    set nodes [lmap port $ports {expr {$port eq "RING" ? 0 : [string tolower $port]}}]
+    set sources [lmap port [lsearch -all -inline -regexp $ports {^K[AB]$}] {
+        set node [string tolower $port]
+        string cat "V$node $node vcm dc 0"
+    }]
+    return [lreplace $bench 1 1 "Xdut [join $nodes] $name" {*}$sources]
 }
 
 proc write_text {path text} {
@@ -143,11 +164,11 @@ proc write_text {path text} {
 
 # divider bench at tt 85 C on each netlist, one ngspice thread each, all at once
 proc divider_runs {netlists} {
-    global root cases work env
+    global cases work env
     set header [string map [list {$PDK_ROOT} $env(PDK_ROOT)] [read_text [file join $cases tt_hot.spice]]]
-    set bench [split [read_text [file join $root benches bdpair_divider.sp]] \n]
     set pipes {}
-    foreach {label netlist} $netlists {
+    foreach {label netlist name} $netlists {
+        set bench [divider_bench $name]
         set dir [file join $work $label]
         file mkdir $dir
         write_text [file join $dir .spiceinit] "set num_threads=1\nset ngbehavior=hsa"
@@ -184,7 +205,15 @@ set setup [catch {
     }
     set extracted [file join $work extracted $cell.spice]
 
-    set runs [divider_runs [list written $written stripped $stripped extracted $extracted]]
+    set shared_written [file join $work shared_written.spice]
+    write_text $shared_written [proc_netlist $shared_cell]
+    set shared_stripped [file join $work shared_stripped.spice]
+    write_text $shared_stripped [regsub -all {\s(ad|as|pd|ps)=\S+} [read_text $shared_written] {}]
+    set shared_extracted [file join $work extracted $shared_cell.spice]
+
+    set runs [divider_runs [list written $written $cell stripped $stripped $cell extracted $extracted $cell \
+        shared_written $shared_written $shared_cell shared_stripped $shared_stripped $shared_cell \
+        shared_extracted $shared_extracted $shared_cell]]
 } setup_error]
 
 proc setup_result {script} {
@@ -206,6 +235,23 @@ test divider-stripped-differs {the proc-written pair without junctions misses th
         lindex [divider_agreement [dict get $runs stripped] [dict get $runs extracted]] 0
     }
 } differ:
+
+test divider-shared-written-agrees {the proc-written shared pair reads the extracted bulk level and DC gain at tt 85 C} {
+    setup_result {
+        lindex [divider_agreement [dict get $runs shared_written] [dict get $runs shared_extracted]] 0
+    }
+} agree:
+
+test divider-shared-stripped-differs {the proc-written shared pair without junctions misses the extracted divider at tt 85 C} {
+    setup_result {
+        lindex [divider_agreement [dict get $runs shared_stripped] [dict get $runs shared_extracted]] 0
+    }
+} differ:
+
+test divider-shared-bench {the bench of the first pair is the bench file itself} {
+    set text [string map [list \$ROOT $root] [read_text [file join $root benches bdpair_divider.sp]]]
+    expr {[join [divider_bench bdpair_p_n3_cb0p5] \n] eq $text}
+} 1
 
 # per device, the drain and source junctions; devices whose drain and source
 # are one net are left out, because Magic puts the whole net's diffusion on

@@ -89,7 +89,7 @@ proc run_figures {args} {
     dict set f m7_gm 40e-9
     foreach {key value} {ta_gm 130e-9 ta_gmbs 42e-9 ta_gds 8e-9 ta_id 5e-9 beta_f0 0.3 c_div 0.35e-12
         gm_ta 26e-9 gm_ta_fast 80e-9 gout_n 0.1e-9 gout_p 0.2e-9 beta_dc 0.1 beta_dc_alt 0.1 g_div 2e-12 g_div_alt 2e-12
-        follow_hz 5e3 follow_fast 36e3} {
+        follow_hz 5e3 fast_gain_db -0.1 follow_fast 36e3} {
         dict set f $key $value
     }
     return [dict merge $f $args]
@@ -165,6 +165,11 @@ test fast-no-cz {a C_Z of zero is refused} -body {
 test fast-no-bandwidth {a follower bandwidth of zero is refused} -body {
     sizing::fast_ratio 0 80e-9 0.67e-12
 } -returnCodes error -match glob -result {*follower bandwidth*}
+
+test fast-not-following {a fast stage below -3 dB at 10 Hz reads a ratio of 0, just above it reads its bandwidth} -body {
+    list [sizing::fast_point {fast_gain_db -3.01 follow_fast 0} 80e-9 0.67e-12] \
+        [format %.4f [sizing::fast_point {fast_gain_db -2.99 follow_fast 36e3} 80e-9 0.67e-12]]
+} -result {0.0 1.8944}
 
 test fast-pass {the least ratio at or above the margin passes, either order} -body {
     list [sizing::check_fast [list {corner tt vdd 0.5 fast_ratio 1.9} {corner ss vdd 0.5 fast_ratio 1.5}] {ibias 5e-9 ibias_fast 50e-9}] \
@@ -310,7 +315,7 @@ proc with_value {text name value} {
 
 test figures-whole {a whole run gives every figure} {
     dict get [sizing::figures $run_text $run_names] gm_ta
-} 2.62051E-08
+} 2.62212E-08
 
 test figures-truncated {a run cut short is refused} -body {
     sizing::figures [join [lrange [split $run_text \n] 0 end-5] \n] $run_names
@@ -335,6 +340,28 @@ test figures-twice {a figure printed twice is refused} -body {
 test figures-error-line {an error reported by ngspice is refused} -body {
     sizing::figures "Error: The operating point could not be simulated successfully.\n$run_text" $run_names
 } -returnCodes error -match glob -result {*ngspice reports*}
+
+test figures-vs {the run gives the source rail vs} {
+    dict get [sizing::figures $run_text $run_names] vs_mv
+} 369.164
+
+test figures-vs-garbled {a garbled vs is refused} -body {
+    sizing::figures [with_value $run_text vs_mv "369.1.64"] $run_names
+} -returnCodes error -result {sizing: vs_mv is not a number: '369.1.64'}
+
+test figures-vs-missing {a run without vs is refused} -body {
+    regsub -line {^fig vs_mv = .*\n} $run_text {} text
+    sizing::figures $text $run_names
+} -returnCodes error -result {sizing: ngspice printed no vs_mv}
+
+# 130 mV at 27 C is 0.13 V / 25.865 mV
+test rail-ut-hand {VDD - vs in UT by hand} {
+    format %.3f [sizing::rail_ut 0.5 370 27]
+} 5.026
+
+test rail-ut-garbled {a vs that is not a number is refused} -body {
+    sizing::rail_ut 0.5 "" 27
+} -returnCodes error -result {sizing: vs must be a number, got ''}
 
 test run-failing {a deck that ngspice cannot read stops the run} -body {
     set dir [makeDirectory badrun]
@@ -379,11 +406,11 @@ test netlist-schematic {the schematic's netlist holds exactly the table's device
         error "netlist.tcl failed: $netlist_log"
     }
     check_netlist $fresh
-} -result 30
+} -result 34
 
 test netlist-width {a changed width names its device} -body {
-    check_netlist [changed {^(XM9 .*) W=4 nf=1} {\1 W=5 nf=1}]
-} -returnCodes error -match glob -result {*XM9 has w 5, the table 4}
+    check_netlist [changed {^(XM9 .*) W=6 nf=1} {\1 W=7 nf=1}]
+} -returnCodes error -match glob -result {*XM9 has w 7, the table 6}
 
 test netlist-missing {a missing device is named} -body {
     check_netlist [changed {^XM10 .*\n\+.*\n} {}]
@@ -394,8 +421,8 @@ test netlist-extra {a device that the table lacks is named} -body {
 } -returnCodes error -match glob -result {*holds XM99 (n), which the device table lacks}
 
 test netlist-first {of two changed devices the first of the table is named, either way round} {
-    set first [catch {check_netlist [changed {^(XM9 .*) W=4 nf=1} {\1 W=5 nf=1} {^(XM3 .*) W=16 nf=1} {\1 W=17 nf=1}]} one]
-    set second [catch {check_netlist [changed {^(XM3 .*) W=16 nf=1} {\1 W=17 nf=1} {^(XM9 .*) W=4 nf=1} {\1 W=5 nf=1}]} two]
+    set first [catch {check_netlist [changed {^(XM9 .*) W=6 nf=1} {\1 W=7 nf=1} {^(XM3 .*) W=16 nf=1} {\1 W=17 nf=1}]} one]
+    set second [catch {check_netlist [changed {^(XM3 .*) W=16 nf=1} {\1 W=17 nf=1} {^(XM9 .*) W=6 nf=1} {\1 W=7 nf=1}]} two]
     list $first $second [string match {*XM3 has w 17, the table 16} $one] [expr {$one eq $two}]
 } {1 1 1 1}
 
@@ -404,8 +431,8 @@ test netlist-net {a device on another net is named} -body {
 } -returnCodes error -match glob -result {*XM9 has nets da da vss vss, the table da db vss vss}
 
 test netlist-finger {a changed finger inside the pair is named} -body {
-    check_netlist [changed {^(XMA1 .*) w=4 } {\1 w=5 }]
-} -returnCodes error -match glob -result {*XPAIR.XMA1 has w 5, the table 4}
+    check_netlist [changed {^(XMA1 .*) w=12 } {\1 w=13 }]
+} -returnCodes error -match glob -result {*XPAIR.XMA1 has w 13, the table 12}
 
 test netlist-m {a changed m is named, and a mult that differs from m} {
     list [catch {check_netlist [changed {^(XM5 .*\n\+.*) mult=2 m=2} {\1 mult=3 m=3}]} one] $one \
@@ -417,8 +444,8 @@ test netlist-divider {a pair short of one R_MOS device is refused} -body {
 } -returnCodes error -match glob -result {*the pair holds 23 R_MOS devices and 6 C_B units, the divider 24 and 6}
 
 test netlist-pair-nodes {a pair instance short of a node is refused} -body {
-    check_netlist [changed {bulk_p VSS bdpair_p_n3_d4x6} {bulk_p bdpair_p_n3_d4x6}]
-} -returnCodes error -match glob -result {*XPAIR has 16 nodes, bdpair_p_n3_d4x6 has 17 ports}
+    check_netlist [changed {bulk_p VSS bdpair_p_n3_d12x3_sh} {bulk_p bdpair_p_n3_d12x3_sh}]
+} -returnCodes error -match glob -result {*XPAIR has 16 nodes, bdpair_p_n3_d12x3_sh has 17 ports}
 
 test netlist-ports {a cell with other ports is refused} -body {
     check_netlist [changed {^(\.subckt midda .*) W IBIAS$} {\1 IBIAS W}]
@@ -431,6 +458,24 @@ test netlist-no-cell {a netlist without the cell is refused} -body {
 test netlist-no-file {a missing netlist is refused} -body {
     check_netlist [file join $netlist_dir nothing.spice]
 } -returnCodes error -match glob -result {*no netlist * (make netlists writes it)}
+
+test netlist-rail {a shunt of the rail on another net is named} -body {
+    check_netlist [changed {^XMS VSS pf vs vs } {XMS VSS pf vs VDD }]
+} -returnCodes error -match glob -result {*XMS has nets vss pf vs vdd, the table vss pf vs vs}
+
+# the rail by hand: VDD - vs is VSG of MP less VSG of MS, so in weak
+# inversion n UT ln((I_MP/S_MP)/(I_MS/S_MS)), with n of MP from its gm and
+# id. The rest is the threshold of the 1 um MS against the 8 um MP.
+test rail-hand {VDD - vs of the tt run against the currents of MP and MS within 20 %} {
+    set f [sizing::figures $run_text $run_names]
+    set devices [dict get [table] dda devices]
+    set ut [sizing::thermal_voltage 27]
+    set n [expr {[dict get $f mp_id] / ([dict get $f mp_gm] * $ut)}]
+    set squares_mp [expr {[dict get $devices xmp w] * [dict get $devices xmp m] / double([dict get $devices xmp l])}]
+    set squares_ms [expr {[dict get $devices xms w] * [dict get $devices xms m] / double([dict get $devices xms l])}]
+    set hand [expr {$n * $ut * log(([dict get $f mp_id] / $squares_mp) / ([dict get $f ms_id] / $squares_ms))}]
+    near [expr {[sizing::rail_ut 0.5 [dict get $f vs_mv] 27] * $ut}] $hand 0.2
+} ok
 
 # an operating point without a solution: the B source draws current out of
 # a at every voltage, and a transient would end on the capacitor's ramp
@@ -552,6 +597,12 @@ test predictions-cc {the table's Cc is at least the least Cc of every point} {
 
 test predictions-ppf {m1 and m2 stay below 1 at every point} {
     lmap row [predictions] {expr {[dict get $row m1] < 1 && [dict get $row m2] < 1}}
+} {1 1 1 1 1 1 1 1 1 1}
+
+test predictions-rail {the committed predictions give vs below VDD at every point} {
+    lmap row [predictions] {
+        expr {[dict exists $row vs_mv] && [dict get $row vs_mv] < 1000 * [dict get $row vdd] && [dict get $row vdd_vs_ut] > 0}
+    }
 } {1 1 1 1 1 1 1 1 1 1}
 
 removeDirectory limits

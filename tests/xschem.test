@@ -4,7 +4,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 set cases [file join $root tests cases xschem]
 set tclsh [info nameofexecutable]
 source [file join $root xschem spice.tcl]
-set pair bdpair_p_n3_d4x6
+set pair bdpair_p_n3_d12x3_sh
 
 proc slurp {path} {
     set in [open $path]
@@ -81,24 +81,28 @@ proc need_netlist {} {
 
 # name, nodes, type, W, L, nf; the bias net vb is the pin IBIAS
 set table {
-    XM7  {ka kb VDD bulk_n}    p 4  6 1 1
-    XM8  {kb ka VDD bulk_p}    p 4  6 1 1
-    XM3  {ka IBIAS VSS VSS}    n 16 8 1 1
-    XM4  {kb IBIAS VSS VSS}    n 16 8 1 1
-    XM5  {da da VSS VSS}       n 4  3 1 2
-    XM6  {db db VSS VSS}       n 4  3 1 2
-    XM9  {da db VSS VSS}       n 4  3 1 1
-    XM10 {db da VSS VSS}       n 4  3 1 1
-    XM12 {n1 da VSS VSS}       n 4  3 1 2
-    XM11 {n2 db VSS VSS}       n 4  3 1 2
-    XM14 {n2 n2 VDD VDD}       p 16 8 1 1
-    XM15 {n1 n2 VDD VDD}       p 16 8 1 1
-    XM16 {W n1 VDD VDD}        p 16 3 1 6
-    XM13 {W IBIAS VSS VSS}     n 16 8 1 6
-    XMB  {IBIAS IBIAS VSS VSS} n 16 8 1 1
+    XM7  {ka kb vs bulk_n}     p 12 3   1 1
+    XM8  {kb ka vs bulk_p}     p 12 3   1 1
+    XM3  {ka IBIAS VSS VSS}    n 16 8   1 1
+    XM4  {kb IBIAS VSS VSS}    n 16 8   1 1
+    XM5  {da da VSS VSS}       n 6  4.5 1 2
+    XM6  {db db VSS VSS}       n 6  4.5 1 2
+    XM9  {da db VSS VSS}       n 6  4.5 1 1
+    XM10 {db da VSS VSS}       n 6  4.5 1 1
+    XM12 {n1 da VSS VSS}       n 6  4.5 1 2
+    XM11 {n2 db VSS VSS}       n 6  4.5 1 2
+    XM14 {n2 n2 VDD VDD}       p 16 8   1 1
+    XM15 {n1 n2 VDD VDD}       p 16 8   1 1
+    XM16 {W n1 VDD VDD}        p 12 6   1 6
+    XM13 {W IBIAS VSS VSS}     n 16 8   1 6
+    XMB  {IBIAS IBIAS VSS VSS} n 16 8   1 1
+    XMRF {pf IBIAS VSS VSS}    n 16 8   1 1
+    XMP  {pf pf VDD VDD}       p 16 8   1 1
+    XMF  {vs pf VDD VDD}       p 16 8   1 5
+    XMS  {VSS pf vs vs}        p 40 1   1 1
 }
 set pair_ports {DA GA KA SA DB GB KB SB IA1 IA2 IA3 IB1 IB2 IB3 BA BB RING}
-set pair_nodes {da kb ka VDD db ka kb VDD YN1 YN2 W YP1 YP2 VCM bulk_n bulk_p VSS}
+set pair_nodes {da kb ka vs db ka kb vs YN1 YN2 W YP1 YP2 VCM bulk_n bulk_p VSS}
 set midda_ports {VDD VSS VCM YP1 YP2 YN1 YN2 W IBIAS}
 
 proc devices {} {
@@ -176,10 +180,10 @@ test xschem-compensation {Cc is six separate 15.62 um MIM units from n1 (top) to
     join [lsort $units] \n
 } -result [join [lmap k {1 2 3 4 5 6} {list XCc$k {n1 W} sky130_fd_pr__cap_mim_m3_1 15.62 15.62 1}] \n]
 
-test xschem-count {the cell holds the 15 transistors, 6 Cc units and the pair, nothing else} -body {
+test xschem-count {the cell holds the 19 transistors, 6 Cc units and the pair, nothing else} -body {
     need_netlist
     lsort [dict keys [devices]]
-} -result [lsort {XM3 XM4 XM5 XM6 XM7 XM8 XM9 XM10 XM11 XM12 XM13 XM14 XM15 XM16 XMB XCc1 XCc2 XCc3 XCc4 XCc5 XCc6 XPAIR}]
+} -result [lsort {XM3 XM4 XM5 XM6 XM7 XM8 XM9 XM10 XM11 XM12 XM13 XM14 XM15 XM16 XMB XMRF XMP XMF XMS XCc1 XCc2 XCc3 XCc4 XCc5 XCc6 XPAIR}]
 
 test xschem-pair-instance {the pair is one instance with the settled nodes and no multiplier} -body {
     need_netlist

@@ -14,6 +14,7 @@ T {bias} -760 270 0 0 0.4 0.4 {}
 T {lower diodes and cross-coupled pair} -160 270 0 0 0.4 0.4 {}
 T {mirrors of M5 and M6} 640 270 0 0 0.4 0.4 {}
 T {second-stage sink} 1800 270 0 0 0.4 0.4 {}
+T {source rail vs} -760 670 0 0 0.4 0.4 {}
 N -860 -410 -840 -410 {lab=YN1}
 N -860 -390 -840 -390 {lab=YN2}
 N -860 -370 -840 -370 {lab=W}
@@ -25,16 +26,16 @@ N -860 -270 -840 -270 {lab=bulk_p}
 N -560 -410 -540 -410 {lab=da}
 N -560 -390 -540 -390 {lab=kb}
 N -560 -370 -540 -370 {lab=ka}
-N -560 -350 -540 -350 {lab=VDD}
+N -560 -350 -540 -350 {lab=vs}
 N -560 -330 -540 -330 {lab=db}
 N -560 -310 -540 -310 {lab=ka}
 N -560 -290 -540 -290 {lab=kb}
-N -560 -270 -540 -270 {lab=VDD}
+N -560 -270 -540 -270 {lab=vs}
 N -700 -230 -700 -200 {lab=VSS}
-N -280 -460 -280 -430 {lab=VDD}
+N -280 -460 -280 -430 {lab=vs}
 N -280 -370 -280 -340 {lab=ka}
 N -340 -400 -320 -400 {lab=kb}
-N -80 -460 -80 -430 {lab=VDD}
+N -80 -460 -80 -430 {lab=vs}
 N -80 -370 -80 -340 {lab=kb}
 N -140 -400 -120 -400 {lab=ka}
 N 520 -460 520 -430 {lab=VDD}
@@ -101,6 +102,22 @@ N 1000 190 1000 220 {lab=n1}
 N 1000 280 1000 310 {lab=W}
 N 1200 190 1200 220 {lab=n1}
 N 1200 280 1200 310 {lab=W}
+N -680 490 -680 520 {lab=pf}
+N -680 580 -680 610 {lab=VSS}
+N -740 550 -720 550 {lab=IBIAS}
+N -680 550 -680 580 {lab=VSS}
+N -480 490 -480 520 {lab=VDD}
+N -480 580 -480 610 {lab=pf}
+N -540 550 -520 550 {lab=pf}
+N -480 520 -480 550 {lab=VDD}
+N -280 490 -280 520 {lab=VDD}
+N -280 580 -280 610 {lab=vs}
+N -340 550 -320 550 {lab=pf}
+N -280 520 -280 550 {lab=VDD}
+N -80 490 -80 520 {lab=vs}
+N -80 580 -80 610 {lab=VSS}
+N -140 550 -120 550 {lab=pf}
+N -80 520 -80 550 {lab=vs}
 C {devices/iopin.sym} -1100 -440 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} -1100 -400 0 0 {name=p2 lab=VSS}
 C {devices/ipin.sym} -1100 -360 0 0 {name=p3 lab=VCM}
@@ -110,7 +127,7 @@ C {devices/ipin.sym} -1100 -240 0 0 {name=p6 lab=YN1}
 C {devices/ipin.sym} -1100 -200 0 0 {name=p7 lab=YN2}
 C {devices/opin.sym} -1100 -160 0 0 {name=p8 lab=W}
 C {devices/ipin.sym} -1100 -120 0 0 {name=p9 lab=IBIAS}
-C {bdpair_p_n3_d4x6.sym} -700 -340 0 0 {name=XPAIR}
+C {bdpair_p_n3_d12x3_sh.sym} -700 -340 0 0 {name=XPAIR}
 C {devices/lab_pin.sym} -860 -410 0 0 {name=l10 sig_type=std_logic lab=YN1}
 C {devices/lab_pin.sym} -860 -390 0 0 {name=l11 sig_type=std_logic lab=YN2}
 C {devices/lab_pin.sym} -860 -370 0 0 {name=l12 sig_type=std_logic lab=W}
@@ -122,15 +139,15 @@ C {devices/lab_pin.sym} -860 -270 0 0 {name=l17 sig_type=std_logic lab=bulk_p}
 C {devices/lab_pin.sym} -540 -410 0 1 {name=l18 sig_type=std_logic lab=da}
 C {devices/lab_pin.sym} -540 -390 0 1 {name=l19 sig_type=std_logic lab=kb}
 C {devices/lab_pin.sym} -540 -370 0 1 {name=l20 sig_type=std_logic lab=ka}
-C {devices/lab_pin.sym} -540 -350 0 1 {name=l21 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -540 -350 0 1 {name=l21 sig_type=std_logic lab=vs}
 C {devices/lab_pin.sym} -540 -330 0 1 {name=l22 sig_type=std_logic lab=db}
 C {devices/lab_pin.sym} -540 -310 0 1 {name=l23 sig_type=std_logic lab=ka}
 C {devices/lab_pin.sym} -540 -290 0 1 {name=l24 sig_type=std_logic lab=kb}
-C {devices/lab_pin.sym} -540 -270 0 1 {name=l25 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -540 -270 0 1 {name=l25 sig_type=std_logic lab=vs}
 C {devices/lab_pin.sym} -700 -200 0 1 {name=l26 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -300 -400 0 0 {name=M7
-W=4
-L=6
+W=12
+L=3
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.4'"
@@ -140,13 +157,13 @@ ps="'2*int((nf+2)/2) * (W/nf + 0.4)'"
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -280 -460 0 1 {name=l27 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -280 -460 0 1 {name=l27 sig_type=std_logic lab=vs}
 C {devices/lab_pin.sym} -280 -400 0 1 {name=l27b sig_type=std_logic lab=bulk_n}
 C {devices/lab_pin.sym} -280 -340 0 1 {name=l28 sig_type=std_logic lab=ka}
 C {devices/lab_pin.sym} -340 -400 0 0 {name=l29 sig_type=std_logic lab=kb}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -100 -400 0 0 {name=M8
-W=4
-L=6
+W=12
+L=3
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.4'"
@@ -156,7 +173,7 @@ ps="'2*int((nf+2)/2) * (W/nf + 0.4)'"
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} -80 -460 0 1 {name=l30 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -80 -460 0 1 {name=l30 sig_type=std_logic lab=vs}
 C {devices/lab_pin.sym} -80 -400 0 1 {name=l30b sig_type=std_logic lab=bulk_p}
 C {devices/lab_pin.sym} -80 -340 0 1 {name=l31 sig_type=std_logic lab=kb}
 C {devices/lab_pin.sym} -140 -400 0 0 {name=l32 sig_type=std_logic lab=ka}
@@ -227,8 +244,8 @@ spiceprefix=X
 C {devices/lab_pin.sym} 1600 -210 0 1 {name=l45 sig_type=std_logic lab=n1}
 C {devices/lab_pin.sym} 1600 -90 0 1 {name=l46 sig_type=std_logic lab=W}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1900 -400 0 0 {name=M16
-W=16
-L=3
+W=12
+L=6
 nf=1
 mult=6
 ad="'int((nf+1)/2) * W/nf * 0.4'"
@@ -302,8 +319,8 @@ C {devices/lab_pin.sym} -280 90 0 1 {name=l59 sig_type=std_logic lab=kb}
 C {devices/lab_pin.sym} -280 210 0 1 {name=l60 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -340 150 0 0 {name=l61 sig_type=std_logic lab=IBIAS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -100 150 0 0 {name=M5
-W=4
-L=3
+W=6
+L=4.5
 nf=1
 mult=2
 ad="'int((nf+1)/2) * W/nf * 0.4'"
@@ -317,8 +334,8 @@ C {devices/lab_pin.sym} -80 90 0 1 {name=l62 sig_type=std_logic lab=da}
 C {devices/lab_pin.sym} -80 210 0 1 {name=l63 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -140 150 0 0 {name=l64 sig_type=std_logic lab=da}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 150 0 0 {name=M9
-W=4
-L=3
+W=6
+L=4.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.4'"
@@ -332,8 +349,8 @@ C {devices/lab_pin.sym} 120 90 0 1 {name=l65 sig_type=std_logic lab=da}
 C {devices/lab_pin.sym} 120 210 0 1 {name=l66 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 60 150 0 0 {name=l67 sig_type=std_logic lab=db}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 150 0 0 {name=M10
-W=4
-L=3
+W=6
+L=4.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.4'"
@@ -347,8 +364,8 @@ C {devices/lab_pin.sym} 320 90 0 1 {name=l68 sig_type=std_logic lab=db}
 C {devices/lab_pin.sym} 320 210 0 1 {name=l69 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 260 150 0 0 {name=l70 sig_type=std_logic lab=da}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 150 0 0 {name=M6
-W=4
-L=3
+W=6
+L=4.5
 nf=1
 mult=2
 ad="'int((nf+1)/2) * W/nf * 0.4'"
@@ -362,8 +379,8 @@ C {devices/lab_pin.sym} 520 90 0 1 {name=l71 sig_type=std_logic lab=db}
 C {devices/lab_pin.sym} 520 210 0 1 {name=l72 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 460 150 0 0 {name=l73 sig_type=std_logic lab=db}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 150 0 0 {name=M12
-W=4
-L=3
+W=6
+L=4.5
 nf=1
 mult=2
 ad="'int((nf+1)/2) * W/nf * 0.4'"
@@ -377,8 +394,8 @@ C {devices/lab_pin.sym} 720 90 0 1 {name=l74 sig_type=std_logic lab=n1}
 C {devices/lab_pin.sym} 720 210 0 1 {name=l75 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 660 150 0 0 {name=l76 sig_type=std_logic lab=da}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 150 0 0 {name=M11
-W=4
-L=3
+W=6
+L=4.5
 nf=1
 mult=2
 ad="'int((nf+1)/2) * W/nf * 0.4'"
@@ -409,3 +426,63 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 1200 190 0 1 {name=lc6a sig_type=std_logic lab=n1}
 C {devices/lab_pin.sym} 1200 310 0 1 {name=lc6b sig_type=std_logic lab=W}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -700 550 0 0 {name=MRF
+W=16
+L=8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.4'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.4)'"
+as="'int((nf+2)/2) * W/nf * 0.4'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.4)'"
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -680 490 0 1 {name=l80 sig_type=std_logic lab=pf}
+C {devices/lab_pin.sym} -680 610 0 1 {name=l81 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -740 550 0 0 {name=l82 sig_type=std_logic lab=IBIAS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -500 550 0 0 {name=MP
+W=16
+L=8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.4'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.4)'"
+as="'int((nf+2)/2) * W/nf * 0.4'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.4)'"
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -480 490 0 1 {name=l83 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -480 610 0 1 {name=l84 sig_type=std_logic lab=pf}
+C {devices/lab_pin.sym} -540 550 0 0 {name=l85 sig_type=std_logic lab=pf}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -300 550 0 0 {name=MF
+W=16
+L=8
+nf=1
+mult=5
+ad="'int((nf+1)/2) * W/nf * 0.4'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.4)'"
+as="'int((nf+2)/2) * W/nf * 0.4'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.4)'"
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -280 490 0 1 {name=l86 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -280 610 0 1 {name=l87 sig_type=std_logic lab=vs}
+C {devices/lab_pin.sym} -340 550 0 0 {name=l88 sig_type=std_logic lab=pf}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -100 550 0 0 {name=MS
+W=40
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.4'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.4)'"
+as="'int((nf+2)/2) * W/nf * 0.4'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.4)'"
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -80 490 0 1 {name=l89 sig_type=std_logic lab=vs}
+C {devices/lab_pin.sym} -80 610 0 1 {name=l90 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} -140 550 0 0 {name=l91 sig_type=std_logic lab=pf}

@@ -24,7 +24,9 @@ Rsecond n2 x 1Meg
 Csecond x VCM {1 / (6.283185307 * standin_pole2 * 1Meg)}
 Eout out VSS x VSS 1
 Rout out W 1k
-Vda da VSS 0.45
+Vda da VSS 0.35
+Vvs vs VSS 0.45
+Vpf pf VSS 0.3
 Vdb db VSS 0.3
 Vka ka VSS 0.3
 Vkb kb VSS 0.3

@@ -1,3 +1,3 @@
 * pair with one port too many
-.subckt bdpair_p_n3_d4x6 DA GA KA SA DB GB KB SB IA1 IA2 IA3 IB1 IB2 IB3 BA BB RING NW
+.subckt bdpair_p_n3_d12x3_sh DA GA KA SA DB GB KB SB IA1 IA2 IA3 IB1 IB2 IB3 BA BB RING NW
 .ends

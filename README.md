@@ -9,7 +9,7 @@ Every layout and netlist is generated from the sources in this repository. Nothi
 | command | does |
 | --- | --- |
 | `make` | builds every layout and netlist from source and runs `signoff run` on the primitive sweep |
-| `make test` | runs the project's own tests (tcltest, the design files' check, the ring LVS stand-in, the guard-ring rule), then `signoff run` on every configuration in `signoff/` |
+| `make test` | runs the project's own tests (tcltest, the design files' check, the ring LVS stand-in, the guard-ring rule), then `signoff run` on every configuration in `signoff/`; a failed tcltest case that stands as a `tests:NAME` row of `signoff/pending` is printed as a listed miss and does not fail the run |
 | `make layout` | builds layouts and netlists only, without sign-off |
 | `make netlists` | xschem in batch mode writes `build/xschem/midda.spice` from `xschem/midda.sch`, with the pair primitive's subcircuit appended |
 | `make check-ring-lvs` | Magic extraction of every guard-ring cell against its subcircuit |
@@ -31,7 +31,7 @@ The limits in `signoff/*.limits.toml` and the pending list are copies of the pro
 | path | contents |
 | --- | --- |
 | `prims/` | Tcl procs of the primitives, their sweep table and the build script |
-| `benches/` | ngspice decks of the sign-off benches (`bdpair_*`, `rmos_*` for the primitives, `ddta_*` for the MI-DDA) and their post script |
+| `benches/` | ngspice decks of the sign-off benches (`bdpair_*`, `rmos_*` for the primitives, `ddta_*` for the MI-DDA), the hold and two-step rule they include (`hold.inc`, `decide.inc`) and their post scripts (`ddta.tcl`, `thd.tcl`) |
 | `rules/` | layout check scripts run under Magic |
 | `signoff/` | configurations, locked limits, pending list |
 | `tests/` | tcltest suites, `cases/` (own inputs), `fixtures/` (taken from elsewhere), `faults/` (planted faults) |

@@ -93,19 +93,19 @@ proc sizing::cc_min {beta gm1 load gm16} {
 
 # follower bandwidth at the fast bias over the Z loop's crossover
 # gm4/(2 pi C_Z)
+proc sizing::fast_ratio {f_fast gm4 c_z} {
+    foreach {name v} [list "follower bandwidth" $f_fast gm4 $gm4 C_Z $c_z] {
+        sizing::positive $name $v
+    }
+    return [expr {$f_fast * 2.0 * acos(-1) * $c_z / $gm4}]
+}
+
 # a fast-biased stage that no longer follows at 10 Hz cannot close the Z loop at all
 proc sizing::fast_point {f gm4 c_z} {
     if {[dict get $f fast_gain_db] > -3} {
         return [sizing::fast_ratio [dict get $f follow_fast] $gm4 $c_z]
     }
     return 0.0
-}
-
-proc sizing::fast_ratio {f_fast gm4 c_z} {
-    foreach {name v} [list "follower bandwidth" $f_fast gm4 $gm4 C_Z $c_z] {
-        sizing::positive $name $v
-    }
-    return [expr {$f_fast * 2.0 * acos(-1) * $c_z / $gm4}]
 }
 
 # equation 4: open-loop gain of the MI-DDA from one input

@@ -2,11 +2,14 @@ source [file join [file dirname [file dirname [file normalize [info script]]]] x
 
 namespace eval sizing {
     variable boltzmann_ev 8.617333262e-5
-    variable diffusion 0.4
     variable models {p sky130_fd_pr__pfet_01v8_lvt n sky130_fd_pr__nfet_01v8_lvt}
     variable kinds {sky130_fd_pr__pfet_01v8_lvt p sky130_fd_pr__nfet_01v8_lvt n sky130_fd_pr__cap_mim_m3_1 mim}
     variable dda_roles {m1a m2a m3 m5 m7 m9 m12 m13 m15 m16}
     variable rail_roles {mp mf ms}
+    variable ta_netlist ddta2
+    variable ta_cell mota2
+    variable ta_ports {vdd vss vcm in op1 iset}
+    variable trim_tolerance 0.01
     variable cc_factor 2.0
     variable fast_margin 1.5
     variable solver {
@@ -278,36 +281,6 @@ proc sizing::oneof {name value choices} {
     return $value
 }
 
-# junction geometry of one finger of an island of nf fingers, whose
-# nf + 1 diffusion strips are shared between fingers
-proc sizing::junction {w nf} {
-    variable diffusion
-    set share [expr {($nf + 1) / (2.0 * $nf)}]
-    set area [expr {$w * $diffusion * $share}]
-    set perimeter [expr {2.0 * ($w + $diffusion) * $share}]
-    return [format "ad=%.4g as=%.4g pd=%.4g ps=%.4g" $area $area $perimeter $perimeter]
-}
-
-# one instance per finger
-proc sizing::device {name d g s b type w l {nf 1}} {
-    variable models
-    set lines {}
-    for {set i 0} {$i < $nf} {incr i} {
-        lappend lines "X${name}_$i $d $g $s $b [dict get $models $type] w=$w l=$l [sizing::junction $w $nf]"
-    }
-    return $lines
-}
-
-# sums of a device parameter over the fingers of one role
-proc sizing::parameter {name type nf key} {
-    variable models
-    set terms {}
-    for {set i 0} {$i < $nf} {incr i} {
-        lappend terms "@m.x${name}_$i.m[dict get $models $type]\[$key\]"
-    }
-    return [join $terms " + "]
-}
-
 proc sizing::echo {name expression} {
     return [list "let $name = $expression" "echo \"fig $name = \$&$name\""]
 }
@@ -469,6 +442,39 @@ proc sizing::check_netlist {path dda divider} {
     return [dict size $table]
 }
 
+# the MO-TA cell: the ports that the deck wires, and the input and
+# degeneration devices at the table's sizes that k is taken from
+proc sizing::check_ta {path cell ta} {
+    variable ta_ports
+    if {![file readable $path]} {
+        sizing::fail "no netlist $path (make netlists writes it)"
+    }
+    set in [open $path]
+    set subckts [sizing::subckts [read $in]]
+    close $in
+    if {![dict exists $subckts $cell]} {
+        sizing::fail "$path holds no .subckt $cell"
+    }
+    if {[dict get $subckts $cell ports] ne $ta_ports} {
+        sizing::fail "$cell has ports [dict get $subckts $cell ports], the deck wires $ta_ports"
+    }
+    set found [sizing::flatten $subckts $cell]
+    foreach {name role} {xm1 input xm2 input xm11 degeneration xm12 degeneration} {
+        set label "[string toupper $name] of $cell"
+        if {![dict exists $found $name]} {
+            sizing::fail "$path has no $label"
+        }
+        set have [dict merge {nf 1} [dict get $found $name]]
+        set want [dict merge {nf 1} [dict get $ta $role]]
+        foreach key {type w l nf} {
+            if {![dict exists $have $key] || ![sizing::same [dict get $have $key] [dict get $want $key]]} {
+                set value [expr {[dict exists $have $key] ? [dict get $have $key] : "none"}]
+                sizing::fail "$label has $key $value, the table's $role [dict get $want $key]"
+            }
+        }
+    }
+}
+
 # sum of one figure over the table's instances of a role, m included
 proc sizing::role_parameter {dda role key} {
     variable models
@@ -492,57 +498,41 @@ proc sizing::dda_lines {dda netlist} {
         "Xdut vddd 0 vcm yp1 yp2 yn1 yn2 w ibias [dict get $dda cell]"]
 }
 
-# MO-TA input stage with a replica for the gate bias
-proc sizing::ta_stage {ta iset {tag ""}} {
-    dict with ta {}
-    set lines [list "Vts$tag ts$tag 0 {vdd-$headroom}" "Itr$tag vb$tag 0 $iset"]
-    dict with input {
-        lappend lines {*}[sizing::device tr$tag vb$tag vb$tag ts$tag vcm $type $w $l $nf]
-        lappend lines {*}[sizing::device ta1$tag d1$tag vb$tag s1$tag inp$tag $type $w $l $nf]
-        lappend lines {*}[sizing::device ta2$tag d2$tag vb$tag s2$tag inm$tag $type $w $l $nf]
-    }
-    dict with degeneration {
-        lappend lines {*}[sizing::device td1$tag s1$tag vb$tag s2$tag inp$tag $type $w $l $nf]
-        lappend lines {*}[sizing::device td2$tag s2$tag vb$tag s1$tag inm$tag $type $w $l $nf]
-    }
-    lappend lines "It1$tag vdd s1$tag $iset" "It2$tag vdd s2$tag $iset" \
-        "Vtd1$tag d1$tag vcm 0" "Vtd2$tag d2$tag vcm 0" "Vinp$tag inp$tag vcm 0 ac 1" "Vinm$tag inm$tag vcm 0"
-    return $lines
+# MO-TA cell on its own: input from Vtin, output held at VCM, ISET from VDD
+proc sizing::ta_lines {cell iset} {
+    return [list "Xta vdd 0 vcm tin top iset $cell" "Vtin tin vcm 0 ac 1" "Vtop top vcm 0" "Iset vdd iset $iset"]
 }
 
-# MO-TA input stage and the output pair
-proc sizing::ta_lines {ta iset} {
-    set lines [sizing::ta_stage $ta $iset]
-    foreach side {n p} {
-        set spec [dict get $ta out_$side]
-        set type [dict get $spec type]
-        set rail [expr {$type eq "p" ? "vdd" : "0"}]
-        lappend lines [expr {$type eq "p" ? "Io$side go$side 0 $iset" : "Io$side vdd go$side $iset"}]
-        foreach {branch drain} [list r go$side o o$side] {
-            dict with spec top {
-                lappend lines {*}[sizing::device o${side}${branch}t $drain go$side x$branch$side $rail $type $w $l]
-            }
-            dict with spec bottom {
-                lappend lines {*}[sizing::device o${side}${branch}b x$branch$side go$side $rail $rail $type $w $l]
-            }
-        }
-        lappend lines "Vo$side o$side vcm 0 ac 1"
-    }
-    return $lines
+# gm into the held output at 1 Hz, the output conductance with the input
+# at rest, then gm at the fast ISET
+proc sizing::ta_ac_lines {iset} {
+    return [list "ac lin 1 1 1" {*}[sizing::echo gm_ta "real(i(vtop))"] \
+        "alter vtin acmag = 0" "alter vtop acmag = 1" "ac lin 1 1 1" {*}[sizing::echo gout_ta "-real(i(vtop))"] \
+        "alter vtin acmag = 1" "alter vtop acmag = 0" "alter iset dc = [expr {$iset * sqrt(10)}]" "ac lin 1 1 1" \
+        {*}[sizing::echo gm_ta_fast "real(i(vtop))"] "alter iset dc = $iset"]
 }
 
+# input device XM1 of the MO-TA instance
+proc sizing::ta_parameter {ta key} {
+    variable models
+    return "@m.xta.xm1.m[dict get $models [dict get $ta input type]]\[$key\]"
+}
+
+# degeneration over input in W/L, both widths totals over the fingers
 proc sizing::ta_k {ta} {
-    set in [dict get $ta input]
-    set dg [dict get $ta degeneration]
-    set ratio_in [expr {[dict get $in w] * [dict get $in nf] / double([dict get $in l])}]
-    set ratio_dg [expr {[dict get $dg w] * [dict get $dg nf] / double([dict get $dg l])}]
-    return [expr {$ratio_dg / $ratio_in}]
+    foreach role {input degeneration} {
+        set w [sizing::positive "W of the $role" [dict get $ta $role w]]
+        set l [sizing::positive "L of the $role" [dict get $ta $role l]]
+        set squares($role) [expr {double($w) / $l}]
+    }
+    return [expr {$squares(degeneration) / $squares(input)}]
 }
 
 # deck of one corner and supply
 proc sizing::deck {design corner vdd iset pdk netlist} {
     variable dda_roles
     variable rail_roles
+    variable ta_cell
     set name [dict get $corner name]
     set process [dict get $corner process]
     set temp [dict get $corner temp]
@@ -551,8 +541,7 @@ proc sizing::deck {design corner vdd iset pdk netlist} {
         ".lib $pdk/sky130A/libs.tech/combined/sky130.lib.spice $process" \
         ".temp $temp" ".param vdd=$vdd" "Vdd vdd 0 {vdd}" "Vcm vcm 0 {vdd/2}"]
     lappend lines {*}[sizing::dda_lines $dda $netlist]
-    lappend lines {*}[sizing::ta_lines [dict get $design ta] $iset]
-    lappend lines {*}[sizing::ta_stage [dict get $design ta] [expr {$iset * sqrt(10)}] f]
+    lappend lines {*}[sizing::ta_lines $ta_cell $iset]
     lappend lines {*}[sizing::solver_lines]
 
     set devices {}
@@ -561,10 +550,8 @@ proc sizing::deck {design corner vdd iset pdk netlist} {
             lappend devices {*}[sizing::echo ${role}_$key "abs([sizing::role_parameter $dda $role $key])"]
         }
     }
-    dict with design ta input {
-        foreach key {gm gmbs gds id} {
-            lappend devices {*}[sizing::echo ta_$key "abs([sizing::parameter ta1 $type $nf $key])"]
-        }
+    foreach key {gm gmbs gds id} {
+        lappend devices {*}[sizing::echo ta_$key "abs([sizing::ta_parameter [dict get $design ta] $key])"]
     }
     lappend devices {*}[sizing::echo supply_na "-1e9 * i(vddd)"] \
         {*}[sizing::echo w_mv "(v(w) - v(vcm)) * 1000"] \
@@ -590,11 +577,7 @@ proc sizing::deck {design corner vdd iset pdk netlist} {
         {*}[sizing::echo loop_f0 "mag(v(xdut.bulk_n) / (v(xdut.bulk_p) - v(xdut.bulk_n)))"] \
         "ac lin 1 1e-5 1e-5" \
         {*}[sizing::echo loop_dc "mag(v(xdut.bulk_n) / (v(xdut.bulk_p) - v(xdut.bulk_n)))"] \
-        "ac lin 1 1 1" \
-        {*}[sizing::echo gm_ta "abs(real(i(vtd1) - i(vtd2)))"] \
-        {*}[sizing::echo gm_ta_fast "abs(real(i(vtd1f) - i(vtd2f)))"] \
-        {*}[sizing::echo gout_n "mag(i(von))"] \
-        {*}[sizing::echo gout_p "mag(i(vop))"] \
+        {*}[sizing::ta_ac_lines $iset] \
         "ac dec 20 10 1e6" "meas ac follow when vdb(w)=-3" {*}[sizing::echo follow_hz follow] \
         "alter ibias dc = [dict get $dda ibias_fast]" "op" \
         "ac dec 20 10 1e6" {*}[sizing::echo fast_gain_db "vdb(w)\[0\]"] \
@@ -621,7 +604,7 @@ proc sizing::figure_names {} {
         }
     }
     return [concat $names {supply_na w_mv vs_mv bulk_mv bulk_n_mv beta_dc g_div bulk_mv_alt bulk_n_mv_alt beta_dc_alt g_div_alt
-        beta_f0 c_div loop_f0 loop_dc gm_ta gm_ta_fast gout_n gout_p follow_hz fast_gain_db follow_fast}]
+        beta_f0 c_div loop_f0 loop_dc gm_ta gm_ta_fast gout_ta follow_hz fast_gain_db follow_fast}]
 }
 
 # figures printed by a run; every name once, every value a finite number
@@ -725,9 +708,13 @@ proc sizing::ddta {figures temp} {
     set avo_dc [sizing::dda_gain $beta_dc $m1agmbs $m15gds $m12gds $m16gm $m16gds $m13gds $m1 $m2]
     set eta [expr {[dict get $f ta_gmbs] / [dict get $f ta_gm]}]
     set n [expr {[dict get $f ta_id] / ([dict get $f ta_gm] * [sizing::thermal_voltage $temp])}]
+
+    # OP1 is a + output, so a gm below zero means a wrong output
+    foreach {name key} {"MO-TA gm" gm_ta "MO-TA gm at the fast bias" gm_ta_fast "MO-TA output conductance" gout_ta} {
+        sizing::positive $name [dict get $f $key]
+    }
     return [dict create m1 $m1 m2 $m2 gm_stage $gm_stage gm16 $m16gm avo_f0 $avo_f0 avo_dc $avo_dc \
-        eta $eta n $n gm [dict get $f gm_ta] gm_fast [dict get $f gm_ta_fast] \
-        gout [expr {[dict get $f gout_n] + [dict get $f gout_p]}] \
+        eta $eta n $n gm [dict get $f gm_ta] gm_fast [dict get $f gm_ta_fast] gout [dict get $f gout_ta] \
         g_div [sizing::positive "divider load" $g_div] c_div [dict get $f c_div] \
         beta_dc $beta_dc beta_f0 [dict get $f beta_f0]]
 }
@@ -867,24 +854,44 @@ proc sizing::check_fast {rows dda} {
     return $worst
 }
 
+# DDTA1's drawn output width against the trim found at tt
+proc sizing::check_trim {drawn trim} {
+    variable trim_tolerance
+    sizing::positive "the drawn trim of DDTA1" $drawn
+    sizing::positive "gm1/gm3" $trim
+    puts [format "sizing: DDTA1 outputs drawn at %.4f x, gm1/gm3 at tt %.4f" $drawn $trim]
+    set off [expr {$drawn / $trim - 1.0}]
+    if {abs($off) > $trim_tolerance} {
+        sizing::fail [format "DDTA1 outputs are drawn at %.4f x, %+.2f %% off the gm1/gm3 of %.4f at tt.\
+            Set variants ddta1 trim in design/table.tcl within %g %% of it." $drawn [expr {100 * $off}] $trim [expr {100 * $trim_tolerance}]]
+    }
+}
+
 proc sizing::report {row ddta} {
     puts [format "sizing: %s %.2f V: m1 %.4f, m2 %.4f, A beta %.1f dB in band and %.1f dB at DC (simulated loop %.1f dB at f0, %.1f dB at DC),\
         bulk_p %+.1f / %+.1f mV, bulk_n %+.1f / %+.1f mV, W %+.1f mV, vs %.1f mV, %.2f UT below VDD (MP %.2f nA, MF %.2f nA, MS %.2f nA),\
-        supply %.1f nA, Cc at least %.3f pF, follower at the fast bias %.3f x the Z loop" \
+        supply %.1f nA, Cc at least %.3f pF, follower at the fast bias %.3f x the Z loop,\
+        MO-TA gm %.3f nS (equation 8 %.3f nS), gout %.4f nS per output" \
         [dict get $row corner] [dict get $row vdd] [dict get $ddta m1] [dict get $ddta m2] \
         [dict get $row avo_db] [dict get $row avo_dc_db] [dict get $row loop_f0_db] [dict get $row loop_dc_db] \
         [dict get $ddta bulk_mv] [dict get $ddta bulk_mv_alt] [dict get $ddta bulk_n_mv] [dict get $ddta bulk_n_mv_alt] \
         [dict get $ddta w_mv] [dict get $row vs_mv] [dict get $row vdd_vs_ut] \
         [expr {1e9 * [dict get $ddta mp_id]}] [expr {1e9 * [dict get $ddta mf_id]}] [expr {1e9 * [dict get $ddta ms_id]}] \
-        [dict get $ddta supply_na] [dict get $row cc_min_pf] [dict get $row fast_ratio]]
+        [dict get $ddta supply_na] [dict get $row cc_min_pf] [dict get $row fast_ratio] \
+        [dict get $row gm2_ns] [dict get $row gm_eq8_ns] [expr {1e9 * [dict get $ddta gout]}]]
 }
 
 proc sizing::main {root out dir jobs} {
+    variable ta_netlist
+    variable ta_cell
     set pdk [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
     source [file join $root design table.tcl]
-    set netlist [file join $root build xschem [dict get $design dda cell].spice]
+
+    # the DDTA netlist carries the MI-DDA and the pair as well
+    set netlist [file join $root build xschem $ta_netlist.spice]
     set count [sizing::check_netlist $netlist [dict get $design dda] [dict get $design divider]]
-    puts "sizing: $netlist holds the $count devices of the table"
+    sizing::check_ta $netlist $ta_cell [dict get $design ta]
+    puts "sizing: $netlist holds the $count devices of the table and $ta_cell"
     lassign [sizing::corners [file join $root signoff biquad.limits.toml]] corners extra
     set nominal {}
     foreach corner $corners {
@@ -923,6 +930,7 @@ proc sizing::main {root out dir jobs} {
     }
     sizing::check_cc $rows [dict get $design dda cc]
     sizing::check_fast $rows [dict get $design dda]
+    sizing::check_trim [dict get $design variants ddta1 trim] $trim
     set file [open $out w]
     puts -nonewline $file [sizing::csv $rows]
     close $file

@@ -63,12 +63,29 @@ dict set design dda {
     }
 }
 
-# MO-TA: bulk-driven Krummenacher-Joehl stage with its tail sources
-# headroom below VDD, and the self-cascode output pair of one output
+# MO-TA: bulk-driven Krummenacher and Joehl stage (k = 0.5), PMOS tails at
+# the rail ts that MS holds n UT ln(S_MS/S_MT0) below VDD, gate bias vb
+# from the replica MR, simple NMOS diodes under the pair, self-cascode
+# gates gp (PMOS) and gn (NMOS) and one self-cascode pair per output.
+# Sizes are W/L in um; a composite is {top bottom}.
 dict set design ta {
-    input {type p w 15 l 1 nf 2}
+    mirror_n {type n w 16 l 8}
+    tail {type p w 16 l 4}
+    follower {type p w 64 l 1}
+    feed 2
+    input {type p w 30 l 1 nf 2}
     degeneration {type p w 15 l 1 nf 1}
-    headroom 0.13
-    out_n {type n top {w 4 l 1} bottom {w 2 l 16}}
-    out_p {type p top {w 8 l 1} bottom {w 2 l 16}}
+    diode {type n w 32 l 1}
+    out_n {type n top {w 16 l 2 nf 2} bottom {w 6 l 8}}
+    out_p {type p top {w 32 l 2 nf 2} bottom {w 16 l 8}}
+}
+
+# DDTA variants: MO-TA outputs in pin order, the MO-TA input net and the
+# width factor of the output pairs (DDTA1 sets gm1/gm3). DDTA4 reads node
+# Z at YP1, so that its Z loop does not pass through the MI-DDA.
+dict set design variants {
+    ddta1 {outputs {+} input W trim 1.029}
+    ddta2 {outputs {+} input W trim 1.0}
+    ddta3 {outputs {- - +} input W trim 1.0}
+    ddta4 {outputs {- + -} input YP1 trim 1.0}
 }

@@ -1,7 +1,7 @@
 MIMO-DDTA
 =========
 
-The DDTA forms Vw = (Vy+1 + Vy+2) - (Vy-1 + Vy-2) at a low-impedance output W and turns Vw into output currents of either sign. It is built from a multiple-input differential difference amplifier (MI-DDA) in unity-gain feedback and a multiple-output transconductor (MO-TA), as in "0.5-V 281-nW Versatile Mixed-Mode Filter Using Multiple-Input/Output Differential Difference Transconductance Amplifiers", Section 2. The MI-DDA is drawn and held to its rows on the schematic. The MO-TA and the four variants that the biquad instantiates are not built yet.
+The DDTA forms Vw = (Vy+1 + Vy+2) - (Vy-1 + Vy-2) at a low-impedance output W and turns Vw into output currents of either sign. It is built from a multiple-input differential difference amplifier (MI-DDA) in unity-gain feedback and a multiple-output transconductor (MO-TA), as in "0.5-V 281-nW Versatile Mixed-Mode Filter Using Multiple-Input/Output Differential Difference Transconductance Amplifiers", Section 2. The MI-DDA, the MO-TA and the four DDTA variants that the biquad instantiates are drawn and held to their rows on the schematic. The layout is not built yet.
 
 MI-DDA
 ------
@@ -38,7 +38,7 @@ Pins
      - difference output, also the third input of the negative side
    * - IBIAS
      - input
-     - bias current, sunk into the diode MB; 5 nA, or 30 nA for DDTA4
+     - bias current, sunk into the diode MB; 5 nA
 
 Devices
 ~~~~~~~
@@ -251,25 +251,7 @@ The present design takes the rail of (a), the shared sources and R_MOS of (c), a
 Bias points
 ~~~~~~~~~~~
 
-DDTA4 closes the loop through node Z, whose crossover gm4/(2 pi C_Z) is about 18 kHz at ISET sqrt(10) with C_Z of 0.67 pF. Its MI-DDA therefore runs at a higher IBIAS, and the rail's feed and follower scale with it. At 30 nA and 0.45 V at ss and tt -20 C the first stage has no headroom left (the diodes need more VSG than vs leaves), and the stage does not follow at 10 Hz, so ``make sizing`` reads the Z loop's crossover ratio there as 0 and lists the miss. At 0.5 V and 30 nA the second stage carries 180 nA, so M16 needs more VSG and M12 keeps only 1.1 UT at tt -20 C, and the sinks keep 1.4 UT at ss. DDTA4 needs its own sizing at the fast bias, which the DDTA variants take up.
-
-.. list-table::
-   :header-rows: 1
-
-   * - instance
-     - IBIAS
-     - supply current (nA), least to greatest over the corners
-     - least slack (UT)
-   * - DDTA1 to DDTA3
-     - 5 nA
-     - 65.9 to 71.6
-     - 4.33 (ss, M3)
-   * - DDTA4 (``ibias_fast``)
-     - 30 nA
-     - 350.5 to 413.1
-     - 1.08 (tt -20 C, M12); 1.40 at ss (M4)
-
-The 5 nA column is from ``signoff run signoff/ddta.toml`` (2026-12-25), the 30 nA column from ``signoff sim signoff/ddta.toml op --schematic --at ibias=30n`` (2026-12-25). The 120 nA row of the configuration holds the 5 nA point.
+Every DDTA, DDTA4 included, runs its MI-DDA at IBIAS 5 nA. The plan biased DDTA4's MI-DDA faster so that the loop through node Z would be stable, and the MI-DDA keeps a faster bias point (``ibias_fast``, 30 nA) with its own phase margin row. That loop no longer passes through the MI-DDA (see DDTA variants), so the faster bias is not used. ``make sizing`` still predicts the follower at 30 nA against the Z loop's crossover and lists the miss at 0.45 V (``tests:predictions-fast-bias``).
 
 Results on the schematic
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -415,6 +397,218 @@ The op, track and linearity benches were run once outside CI on a copy of the co
 
 Both are listed in ``signoff/pending`` (``tests:crossing_midda``), with no mend. The first schematic gave 35 % tracking error at ff 85 C 0.45 V.
 
+MO-TA
+-----
+
+The MO-TA is the bulk-driven Krummenacher and Joehl transconductor of the reference, Section 2. The pair M1, M2 takes the input on the bulk of M1 and VCM on the bulk of M2, both gates on vb. M11 and M12 join the two sources in triode, with their bulks on the same inputs, and k = (W/L)11/(W/L)1 = 0.5 (equation 7). The tails MT1 and MT2 feed each source with ISET, and the pair's drains d1 and d2 sit on simple NMOS diodes. The current difference reaches the outputs through self-cascode copies: MC1, MC2 copy d1, d2 into the PMOS self-cascode diodes gp1, gp2, and MQ1, MQ2 copy those into the NMOS self-cascode diodes gn1, gn2. A + output is a PMOS pair on gp2 over an NMOS pair on gn1, a - output the PMOS pair on gp1 over the NMOS pair on gn2, so each output sources +gm Vw or -gm Vw. Only the gates that the variant's outputs use are built.
+
+The sources of the pair sit about 5 UT below VDD, on the level of the rail ts. MT0 mirrors ISET into a PMOS diode tg, MF (two tails) feeds ts and the follower MS, whose gate is on tg, takes what the replica MR does not. ts is then n UT ln of the density ratio of MS and MT0 below VDD, with the thresholds cancelling, and MR, a copy of M1 with its bulk on VCM, sets vb so that a pair device at ISET has its source at ts. The stack from VDD to VSS is a tail at 5 UT, a pair device at 5 UT or more and a simple NMOS diode of about 0.25 V, so the drains sit on simple diodes rather than on self-cascodes, whose VGS is 0.3 V to 0.36 V at tt -20 C.
+
+Pins
+~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - direction
+     - meaning
+   * - VDD, VSS
+     - supply
+     - 0.5 V rail and ground
+   * - VCM
+     - input
+     - bulk of M2, M12 and MR
+   * - IN
+     - input
+     - bulk of M1 and M11, W of the DDTA (YP1 for DDTA4)
+   * - OP1, ON1, ON2
+     - output
+     - transconductor outputs, as the variant lists them
+   * - ISET
+     - input
+     - setting current, sunk into the diode MN0
+
+Devices
+~~~~~~~
+
+Sizes are the total width over the length. A self-cascode is a top device over a bottom device on the same gate, the bottom in triode by design. ``design/table.tcl`` holds the sizes, and ``xschem/ddta.tcl`` draws every MO-TA from them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - device
+     - type
+     - W/L (um)
+     - role
+     - reference (Table 2)
+   * - M1, M2
+     - pfet
+     - 30/1, 2 fingers
+     - bulk-driven pair
+     - 2 x 15/1
+   * - M11, M12
+     - pfet
+     - 15/1
+     - degeneration in triode
+     - 15/1
+   * - MR
+     - pfet
+     - 30/1, 2 fingers
+     - replica of M1 on ts, sets vb
+     - not in the reference (VB1 is external)
+   * - MT0, MT1, MT2, MF
+     - pfet
+     - 16/4 (MF with m = 2)
+     - tail mirror, tails, feed of ts
+     - 2 x 15/1 over 15/1 (M13)
+   * - MS
+     - pfet
+     - 64/1
+     - follower from ts to VSS, own n-well on ts
+     - not in the reference
+   * - MN0, MN1, MN2
+     - nfet
+     - 16/8
+     - ISET diode and its copies into tg and vb
+     - not in the reference
+   * - MD1, MD2, MC1, MC2
+     - nfet
+     - 32/1
+     - diodes on d1, d2 and their copies into gp1, gp2
+     - 2 x 10/1 over 10/1 (M3 to M6)
+   * - PMOS self-cascodes (MPD, MQ, the PMOS of each output)
+     - pfet
+     - 32/2, 2 fingers, over 16/8
+     - diodes gp1, gp2, copies into gn1, gn2, output sources
+     - 2 x 15/1 over 15/1 (M7 to M10, M17 to M19)
+   * - NMOS self-cascodes (MND, the NMOS of each output)
+     - nfet
+     - 16/2, 2 fingers, over 6/8
+     - diodes gn1, gn2, output sinks
+     - 2 x 10/1 over 10/1 (M14 to M16)
+
+The reference's mirrors of L = 1 um would give each output about 4.4 nS (design review, finding 2). The bottom devices here are 8 um long, and the tops two fingers of 2 um. The NMOS bottom is 6/8 so that MQ keeps 4 UT at tt -20 C above the VGS of gn, and the PMOS bottom 16/8 so that MC keeps 4 UT below the VSG of gp. The tops are two fingers to halve their drain junction on the outputs, which load node Z.
+
+DDTA variants
+-------------
+
+Each DDTA is the MI-DDA driving a MO-TA, with the pins of the plan's pin table. ``xschem/ddta.tcl`` writes the MO-TA and the DDTA of every variant of ``design/table.tcl`` (``xschem/mota1.sch`` to ``mota4.sch``, ``ddta1.sch`` to ``ddta4.sch`` and their symbols), and ``make check-design`` fails when the committed files differ from what it writes. The output pins are named in list order, the k-th + as OPk and the k-th - as ONk.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - outputs
+     - MO-TA input
+     - output pair width
+     - used as
+   * - ``ddta1``
+     - OP1
+     - W
+     - 1.029 (gm1/gm3 trim)
+     - DDTA1, OP1 to X
+   * - ``ddta2``
+     - OP1
+     - W
+     - 1
+     - DDTA2, OP1 to Y
+   * - ``ddta3``
+     - ON1, ON2, OP1
+     - W
+     - 1
+     - DDTA3, ON1 to X, ON2 to Y, OP1 to Z
+   * - ``ddta4``
+     - ON1, OP1, ON2
+     - YP1
+     - 1
+     - DDTA4, ON1 to Z, OP1 to Io1, ON2 to Io2
+
+The pins of every cell are VDD, VSS, VCM, YP1, YP2, YN1, YN2, W, its outputs in the order above, ISET and IBIAS.
+
+DDTA4's MO-TA reads YP1, which is node Z in the biquad, and not W. With the MO-TA on W the loop from Z through the MI-DDA and ON1 back to Z has no phase margin at ISET sqrt(10) with 10 pF on W, at IBIAS 5 nA, 30 nA or 100 nA, and a closed-loop transient at tt swings Z between the rails (design review, finding 23). In the biquad YP2, YN1 and YN2 of DDTA4 are at VCM, so Vw is Z within the MI-DDA's tracking error and Io1 = -Io2 = gm3 Vo2 still holds, while the MI-DDA only drives VO1. The loop through Z is then the MO-TA alone into the capacitance of node Z.
+
+Results of the variants on the schematic
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``signoff/ddta.toml`` holds each variant as a cell with ``layout = ""``, so each row is judged on ``build/xschem/ddtaN.spice``. ISET is the 6.0007 nA of ``make sizing`` and IBIAS 5 nA, both counted in the supply current. The op bench follows the MI-DDA's DC rules (two gmin settings, the operating point and a held transient, the two-step rule), with reltol 1e-4 because with the MO-TA on W no operating point converges at 1e-5 at ss and tt -20 C. The gm bench reads the output conductance by AC at the design ISET, with each other output held at VCM, and gm from 2 mV steps on YP1 in one transient that moves ISET to ISET/sqrt(10) and ISET sqrt(10), since an operating point solved afresh away from the design ISET fails at tt -20 C. The Z-loop bench opens the loop at Z: it drives YP1 with ON1 held and drives ON1 with YP1 held, and the loop gain is minus the current that ON1 drives into Z over the admittance of YP1 and ON1 together, whose imaginary part gives the capacitance of Z. The step bench closes the loop and steps a current into Z of 0.75 nA, about 10 mV on 1/gm4.
+
+The figures are from ``signoff run signoff/ddta.toml`` of 2026-12-25 (SIGNOFF OPEN), worst value per corner over the four variants unless a cell is named.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - tt
+     - ss
+     - ff
+     - tt -20 C
+     - tt 85 C
+   * - supply current, DDTA1 and DDTA2 (nA)
+     - 200 at most
+     - 126.4
+     - 121.9
+     - 131.2
+     - 118.7
+     - 135.8
+   * - supply current, DDTA3 and DDTA4 (nA)
+     - 200 at most
+     - 143.4
+     - 137.4
+     - 149.8
+     - 133.0
+     - 155.9
+   * - least saturation slack (UT)
+     - 4 at least
+     - 4.99
+     - 4.33
+     - 5.13
+     - 4.47
+     - 4.57
+   * - gm span
+     - 9 at least
+     - 7.72
+     - 6.83
+     - 7.71
+     - 6.02
+     - 7.74
+   * - largest output conductance (nS)
+     - 0.5 at most
+     - 0.384
+     - 0.362
+     - 0.407
+     - 0.379
+     - 0.401
+   * - Z loop phase margin, DDTA4 (deg)
+     - 45 at least
+     - 55.3
+     - 59.4
+     - 54.6
+     - 62.6
+     - 54.5
+   * - capacitance of Z, DDTA4 (pF)
+     - 0.67 at most
+     - 0.538
+     - 0.545
+     - 0.531
+     - 0.539
+     - 0.540
+   * - overshoot of Z after the step, DDTA4 (%)
+     - 25 at most
+     - 19.3
+     - 13.1
+     - 20.6
+     - 8.8
+     - 21.5
+
+The least slack is M3 of the MI-DDA at ss (4.33 UT), as for the MI-DDA alone, and the MO-TA's least is the copy MQ into gn. The output conductance of DDTA1 is the largest because its output pairs are 1.029 times wider.
+
+Misses of the variants
+~~~~~~~~~~~~~~~~~~~~~~
+
+The gm span misses at every corner and stands in ``signoff/pending`` as ``ddta:spec:gm_span_ddtaN/schematic``. gm over ISET falls as ISET rises: gmb/ID of the input device falls from 8.6 /V to 7.4 /V over the sweep, because its gate moves with the current and its slope factor with it, and the tail and sink mirrors lose 4 % to 5 % at ISET sqrt(10). Widening the tails (4/8 to 16/4) and sinks (4/4 to 16/8) took the span at tt from 7.22 to 7.70, and a pair twice as wide to 7.84, but that pair put 0.67 pF to 0.69 pF on node Z through its bulk, so it was not kept. At tt -20 C and ss the pair's drain and the copy into gn also lose headroom at ISET sqrt(10). The biquad's tuning_span row asks for 5, which the span meets with margin. Equation (8) with the input device's own eta and n overestimates gm by 1.02 to 1.47 at 0.5 V (``tests:predictions-eq8``, see Sizing).
+
 Tests
 ~~~~~
 
@@ -423,3 +617,5 @@ Tests
 ``tests/two_step.test`` holds the hold and the two-step rule (``benches/hold.inc``, ``benches/decide.inc``) to given readings just inside and just past a tenth of each limit, and to RC stand-ins that settle, that keep drifting and that freeze at a level set by the time step.
 
 ``tests/peak_pull.test`` holds the offset_peak and pull benches: the larger of the two starts in both orders, a sample at a rail, figures just past each limit, the undecided case, and the pull on the schematic with 4.5 GOhm in place of each R_MOS against 50 mV less R/3 times the change of the printed junction current (within 5 %, and within 0.1 % with the sources on VDD). ``tests/linearity.test`` holds the THD reader: an ideal follower reads below 0.01 %, a planted cubic term its hand-computed HD3 (1.088 %) within 10 %, and missing, garbled and uneven data fail. Failing cases that stay in are listed as ``tests:`` rows of ``signoff/pending``.
+
+``tests/mota.test`` holds the MO-TA to hand checks on its schematic at tt: the gm of OP1 against equation (8) with the input device's measured eta and n and ISET (ratio 0.83, held within 0.6 to 1.6, so a factor of 2 fails), the signs of OP1 and ON1, and the conductance of OP1 of two variants by AC against the slope of a DC sweep of that output over VCM +/- 10 mV (0.412 nS against 0.413 nS, held within 20 %). Made-up pairs a factor of 2 apart or of opposite sense fail, as do missing, garbled and duplicated figures. ``tests/ddta_generator.test`` holds the generator: the pin names of each output list, an unknown sign, an empty list or an input other than W and YP1 fail, each variant's device count and output pins match its netlist, and the committed schematics and symbols are what the generator writes. ``tests/variants.test`` holds every DDTA deck's ISET to the tt prediction of ``design/predictions.csv``.

@@ -26,7 +26,7 @@ Findings of the plan's reviews
      - high
      - Outputs with L = 1 um measure 4.4 nS each, and X and Y carry two each, so the LP DC gain is -3.4 dB and Q 0.71. Even L = 8 um leaves -0.92 dB to -1.23 dB and Q near 0.85, and about 6 of 40 samples fall below 0.8 Q.
      - 0.5 nS at most per output with long self-cascode bottom devices, and the sizing script trims gm1/gm3 and C2/C1 against gX and gY.
-     - ``make sizing`` predicts 0.30 nS per output at tt, 0.32 nS at tt 85 C and 0.52 nS at tt 85 C and 0.45 V, with the trims 1.025 and 1.074 (``doc/sizing.rst``). The DDTA's output conductance row and the lp_dc_gain and mc_q rows are not built: ``tests:finding2_output_conductance``.
+     - The ``output_conductance_ddta1`` to ``_ddta4`` rows of ``signoff/ddta.toml`` (``benches/cell_gm.inc``) and the hand check of ``tests/mota.test`` against a DC sweep. The lp_dc_gain and mc_q rows are not built: ``tests:finding2_output_conductance``.
    * - 3
      - A DC sweep cannot see m1 above 1.
      - high
@@ -92,7 +92,7 @@ Findings of the plan's reviews
      - medium
      - The pole gm4/C_Z sits at C1/C_Z times f0 at every setting, 8 f0 with 2.5 pF, so the CM high-pass at IO1 loses 4.1 dB at 10 f0.
      - DDTA4's MI-DDA is biased faster, so that the Z loop is stable with C_Z of 0.67 pF or less and the pole stays above 30 f0.
-     - The MI-DDA has a faster bias point for DDTA4 (30 nA) with a phase margin row of its own, 56.3 degrees at worst on the schematic. As a follower it reaches only 0.25 to 1.32 times the Z loop's crossover (``make sizing``). The DDTA's Z-loop bench and the cm bench are not built: ``tests:review2_z_loop``.
+     - The ``z_phase_margin`` and ``z_capacitance`` rows of ``signoff/ddta.toml`` (``benches/ddta4_zloop.sp``) and the step bench ``benches/ddta4_zstep.sp``. The faster bias does not make the loop stable, so DDTA4's MO-TA reads Z at YP1 instead (finding 23). The cm bench is not built: ``tests:review2_z_loop``.
    * - 14
      - The brown-out comparator had no primitive without a divider.
      - medium
@@ -131,7 +131,7 @@ A second reading of the plan and the specification, in which nothing was simulat
    * - loop around node Z
      - Z carries only about 0.5 pF, and DDTA4 closes a loop from Z through its MI-DDA and ON1. At ISET sqrt(10) gm4 is 79 nS, so gm4/C_Z is 158 krad/s, and a second stage of 40 nA into 10 pF on VO1 (100 krad/s) oscillates while the DDA's own phase margin row passes. VO2 stays clean, and the tune and cm benches are AC only.
      - As finding 13: DDTA4's MI-DDA is biased faster, C_Z stays at 0.67 pF or less, and the DDTA configuration gets a phase margin row for the Z loop at ISET sqrt(10) with 10 pF on VO1, with a transient that checks VO1.
-     - ``tests:review2_z_loop`` (DDTA and biquad not built)
+     - ``z_phase_margin`` and ``zstep`` on DDTA4 (finding 23); the biquad transient on VO1 is not built: ``tests:review2_z_loop``
    * - brown-out trip depends on the ramp
      - A three-input divider biased through R_MOS passes 1/3 of a fast change but only about 0.1 of a slow one when cold, so a threshold set for a fast dip at 0.43 V lets a slow sag reach 0.27 V, and one set for the slow sag trips a fast dip at 0.479 V.
      - The detector divides VDD with a stack of equal diode-connected devices that drives the bulk directly, without R_MOS, and its trip bench measures both trip points with a fast ramp and with settled DC steps.
@@ -197,3 +197,29 @@ Probes of the first MI-DDA schematic with other seeds, starts and tolerances, an
      - A W at VCM + 140 mV passes a 150 mV peak row, and VO2 then swings 215 mV above VCM with 150 mVpp.
      - The peak row is 75 mV, the DDA's 150 mV linear range less the 75 mV amplitude.
      - The ``offset_peak`` row at 75 mV.
+
+Findings of the DDTA variants
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - #
+     - finding
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - 23
+     - A faster MI-DDA does not stabilise the loop through node Z.
+     - high
+     - With the MO-TA on W, the loop Z, MI-DDA, W, MO-TA, ON1, Z at ISET sqrt(10) with 10 pF on W and Z at 0.41 pF has a phase margin of -117 to -86 degrees at IBIAS 5 nA, -67 to 4 degrees at 30 nA and 4 to 7 degrees at 100 nA over the corners, and a closed-loop transient at tt swings Z from 0.02 V to 0.48 V at 5 nA and 30 nA and from 0.11 V to 0.39 V at 100 nA (probe decks on the MO-TA's first sizing, 2026-12-25). The MO-TA alone lags 35 degrees at 21 kHz, so even an ideal follower leaves about 55 degrees.
+     - DDTA4's MO-TA reads YP1, which is Z, instead of W. In the biquad YP2, YN1 and YN2 of DDTA4 are at VCM, so Vw is Z within the MI-DDA's tracking error and Io1 = -Io2 = gm3 Vo2 holds. The MI-DDA then only drives VO1 and stays at IBIAS 5 nA. The self-cascodes were kept to 8 um bottoms and 2 um tops in two fingers, and the pair to 30/1, so that the MO-TA's own lag and the capacitance of Z stay low.
+     - ``z_phase_margin`` (at least 45 degrees, 54.5 to 62.6 degrees), ``z_capacitance`` (0.67 pF at most, 0.531 to 0.545 pF) and ``z_overshoot`` (25 % at most, 8.8 % to 21.5 %), ``signoff run signoff/ddta.toml`` of 2026-12-25.
+   * - 24
+     - The MO-TA's gm does not scale in proportion to ISET.
+     - medium
+     - gm/ISET falls by about a quarter from ISET/sqrt(10) to ISET sqrt(10): gmb/ID of the input device falls from 8.6 /V to 7.4 /V as its gate moves and eta falls, and the tail and sink mirrors lose 5 % and 4 % at the top current. The gm span is 7.2 with the first sizing and 7.7 after the tails and sinks were widened, against the DDTA's own row of 9.
+     - Listed as a miss. The biquad's tuning_span row asks for 5.
+     - ``gm_span_ddta1`` to ``_ddta4`` (``ddta:spec:gm_span_ddtaN/schematic``)
+

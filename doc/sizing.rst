@@ -1,7 +1,7 @@
 Sizing
 ======
 
-``design/sizing.tcl`` turns the design table ``design/table.tcl`` into the setting current, the two trims of the biquad and a prediction of f0, Q, LP DC gain and the MI-DDA's loop gain at every corner of the locked limits and at 0.45 V. The MI-DDA is the schematic ``xschem/midda.sch`` as ``make netlists`` writes it to ``build/xschem/midda.spice``, simulated whole in its unity-gain connection. The MO-TA is modelled by its input stage and one output pair. Every device figure comes from ngspice operating points of the kit's models, not from the reference's process. The biquad benches read ``design/predictions.csv`` for the ``f0_prediction`` row. The file is generated and committed beside its generator.
+``design/sizing.tcl`` turns the design table ``design/table.tcl`` into the setting current, the two trims of the biquad and a prediction of f0, Q, LP DC gain and the MI-DDA's loop gain at every corner of the locked limits and at 0.45 V. Each deck includes ``build/xschem/ddta2.spice``, which ``make netlists`` writes from the DDTA variants. It holds the MI-DDA ``midda``, simulated whole in its unity-gain connection, and the MO-TA cell ``mota2`` with its one output OP1, simulated on its own. Every device figure comes from ngspice operating points of the kit's models, not from the reference's process. The biquad benches read ``design/predictions.csv`` for the ``f0_prediction`` row. The file is generated and committed beside its generator.
 
 .. list-table::
    :header-rows: 1
@@ -9,11 +9,11 @@ Sizing
    * - command
      - does
    * - ``make sizing``
-     - writes the MI-DDA netlist if it is out of date, runs the script and writes ``design/predictions.csv``, with one ngspice run folder per point under ``build/run/sizing``
+     - writes the netlists of the MI-DDA and the four DDTA variants if they are out of date, runs the script and writes ``design/predictions.csv``, with one ngspice run folder per point under ``build/run/sizing``
    * - ``make check-design``
      - the same netlist step, then both design scripts into ``build/run/check_design``, and fails when the committed files differ from what they write today (part of ``make test``)
 
-The script stops before any simulation when the netlist does not hold exactly the devices of the table (see MI-DDA).
+The script stops before any simulation when the netlist does not hold exactly the MI-DDA devices of the table, or when its MO-TA cell differs from the table (see MI-DDA and MO-TA).
 
 Equations
 ---------
@@ -51,6 +51,10 @@ The equations are those of "0.5-V 281-nW Versatile Mixed-Mode Filter Using Multi
      - Z loop rule
      - ``sizing::fast_ratio``, ``sizing::check_fast``
      - 1.894 from 36 kHz, gm4 80 nS and C_Z 0.67 pF
+   * - MO-TA degeneration ratio k = (W/L)11/(W/L)1
+     - equation (7)
+     - ``sizing::ta_k``
+     - 0.5 from 15/1 over 30/1, widths totalled over the fingers
    * - MO-TA gm = eta 4k/(4k + 1) ISET/(n UT)
      - equation (8)
      - ``sizing::ta_gm``
@@ -98,12 +102,14 @@ Design table
      - three 0.5 pF MIM units (15.62 um), one R_MOS of two pfet pairs 0.42/2.8 per input
    * - MI-DDA
      - the device table below, IBIAS 5 nA, Cc 3 pF, 10 pF on W
-   * - fast bias of DDTA4's MI-DDA (``ibias_fast``)
-     - 30 nA, 6 x IBIAS (see Cc and fast bias)
+   * - fast bias of the MI-DDA (``ibias_fast``)
+     - 30 nA, 6 x IBIAS, not used by DDTA4 (see Cc and fast bias)
    * - MO-TA input pair and degeneration
-     - pfet 2 x 15/1 and 15/1 (k = 0.5), tail sources 0.13 V below VDD
-   * - MO-TA output, one side each
-     - nfet 4/1 over 2/16 and pfet 8/1 over 2/16 self-cascodes, at ISET, output at VCM
+     - pfet 30/1 in two fingers and 15/1 (k = 0.5)
+   * - MO-TA output OP1
+     - pfet 32/2 in two fingers over 16/8 and nfet 16/2 in two fingers over 6/8 self-cascodes, held at VCM
+   * - DDTA1 output width (``variants ddta1 trim``)
+     - 1.029 x, within 1 % of gm1/gm3
 
 MI-DDA
 ------
@@ -234,6 +240,33 @@ Each deck holds the MI-DDA with every Y input at VCM (YP1 through a source that 
 
 beta_dc is the move of bulk_p over a 10 mV step of YP1, from operating points at gmin 1e-15 and 1e-18, and the worse of the two is kept, together with the larger DC input load. beta at f0 and the input capacitance come from an AC run at 200 Hz. The same AC run gives the loop gain of the unity-gain connection as v(bulk_n)/(v(bulk_p) - v(bulk_n)), because bulk_n is driven by W alone, and an AC run at 10 uHz gives it at DC. These simulated loop gains are printed beside equation (4). The deck ends with the follower's bandwidth at IBIAS and at the fast bias (see Cc and fast bias).
 
+MO-TA
+-----
+
+The MO-TA is ``mota2``, the cell of DDTA2 with its one + output OP1 (see MO-TA in ``doc/ddta.rst``). The script holds its ports to VDD, VSS, VCM, IN, OP1 and ISET in that order. It also holds the input devices XM1, XM2 and the degeneration XM11, XM12 to the type, W, L and nf of the table's ``input`` and ``degeneration`` rows (tests ``ta-netlist-*``). The other devices of the cell are drawn from the table by ``xschem/ddta.tcl`` and are not checked here. Device junctions are those of the netlist that xschem writes.
+
+Each deck holds the cell on its own, with IN driven by a source at VCM that carries the AC signal, OP1 held at VCM by a second source and ISET drawn from VDD. Three AC runs at 1 Hz follow the MI-DDA's runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - AC run
+     - read as
+   * - gm
+     - ac 1 on IN
+     - real part of the current that OP1 delivers into its source
+   * - gout
+     - ac 1 on the OP1 source, IN at rest
+     - real part of the current that the source drives into OP1, both self-cascodes of the one output together
+   * - gm at ISET sqrt(10)
+     - ac 1 on IN, ISET raised to ISET sqrt(10) and set back afterwards
+     - as gm
+
+OP1 is a + output, so a gm, fast gm or gout that is not positive stops the script (test ``ddta-ta-sign``). eta = gmb/gm and n = ID/(gm UT) come from the operating point of the input device XM1 of the cell (``@m.xta.xm1.msky130_fd_pr__pfet_01v8_lvt[gm]``), 30/1 in two fingers. Equation (8) takes them with ISET and k = (15/1)/(30/1) = 0.5 from the table (tests ``eq8-k-*``). Test ``gm-dc-steps`` holds gm at ISET and at ISET sqrt(10) to operating points at IN 5 mV either side of VCM, and ``gout-dc-steps`` holds gout to the same steps on OP1, both within 5 % at tt and 6 nA.
+
+The prediction gives every MO-TA output of the four variants this gm and gout, with DDTA1's output scaled by gm1/gm3.
+
 Solver settings
 ---------------
 
@@ -252,20 +285,22 @@ ISET is searched at tt and 0.5 V. Each pass runs the deck, finds the trims, pred
    * - result (``make sizing``, 2026-12-25)
      - value
    * - ISET
-     - 5.274 nA, reached in four passes from 4.5 nA
+     - 6.0007 nA, reached in five passes from 4.5 nA
    * - MO-TA gm at tt
-     - 26.221 nS, against 28.184 nS from equation (8)
-   * - gm1/gm3, the output mirror ratio of DDTA1
-     - 1.024
+     - 26.356 nS, against 31.951 nS from equation (8)
+   * - gm1/gm3, the output width factor of DDTA1
+     - 1.0294, drawn as 1.029
    * - C2/C1
-     - 1.074, so C2 = 21.5 pF (43 units of 0.5 pF)
+     - 1.0914, so C2 = 21.83 pF (44 units of 0.5 pF at the nearest)
 
-ISET lies above the plan's 4 nA to 5 nA because the degenerated stage passes 4k/(4k + 1) = 2/3 of the input devices' gmb. Equation (8) with the measured eta and n at each point lies 5 % to 9 % above the simulated stage (test ``predictions-eq8`` holds 15 %). With equal outputs the trims would be realised as a 39:38 output mirror of DDTA1 and 43 units for C2. The DDTA issue settles the mirror.
+ISET lies above the plan's 4 nA to 5 nA. The degenerated stage passes 4k/(4k + 1) = 2/3 of the input devices' gmb, and gm at OP1 is lower still. Equation (8) takes eta and n of XM1 at each point and overestimates the simulated gm by 1.02 to 1.47 times at 0.5 V and by 1.05 to 1.88 times at 0.45 V, most at tt -20 C (see Predictions). It lies within 15 % only at ff and tt 85 C. Test ``predictions-eq8`` therefore fails and stands as the listed miss ``tests:predictions-eq8`` in ``signoff/pending``. Equation (8) enters no prediction. ISET, the trims and every prediction use the simulated gm.
+
+DDTA1's output pairs are drawn at ``variants ddta1 trim`` times the width of the other variants' (1.029 in ``design/table.tcl``, see DDTA variants in ``doc/ddta.rst``). The script prints that factor beside the computed gm1/gm3 and stops before it writes ``design/predictions.csv`` when the two differ by more than 1 % (tests ``trim-within``, ``trim-off``). In the run of 2026-12-25 the drawn factor lies 0.04 % below gm1/gm3.
 
 MI-DDA at every point
 ---------------------
 
-.. list-table:: MI-DDA from the schematic, decks of ``make sizing``, 2026-12-25
+.. list-table:: MI-DDA from the schematic, ``build/run/sizing.log`` of ``make sizing``, 2026-12-25
    :header-rows: 1
 
    * - corner
@@ -284,11 +319,11 @@ MI-DDA at every point
      - 0.477
      - 0.483
      - 72.5 dB
-     - 74.8 dB
+     - 74.7 dB
      - 21.0 dB
      - 70.4 dB
-     - +2.4, +2.3
-     - -0.5
+     - +2.5, +2.3
+     - -0.4
      - 68.5
    * - ss
      - 0.50
@@ -299,7 +334,7 @@ MI-DDA at every point
      - 20.1 dB
      - 61.7 dB
      - +28.3, +28.1 (+28.5, +28.3 at gmin 1e-18)
-     - -1.6
+     - -1.7
      - 67.1
    * - ff
      - 0.50
@@ -317,11 +352,11 @@ MI-DDA at every point
      - 0.464
      - 0.480
      - 67.3 dB
-     - 69.7 dB
+     - 69.5 dB
      - 20.0 dB
-     - 64.0 dB
-     - +0.5, +0.3 (+1.4, +1.2 at gmin 1e-18)
-     - +0.3
+     - 63.9 dB
+     - +0.4, +0.2 (+1.2, +1.0 at gmin 1e-18)
+     - -0.4
      - 65.9
    * - tt 85 C
      - 0.50
@@ -339,7 +374,7 @@ MI-DDA at every point
      - 0.460
      - 0.482
      - 70.3 dB
-     - 72.9 dB
+     - 72.8 dB
      - 19.7 dB
      - 68.0 dB
      - +1.2, +1.0
@@ -350,11 +385,11 @@ MI-DDA at every point
      - 0.444
      - 0.442
      - 58.9 dB
-     - 55.6 dB
+     - 55.7 dB
      - 17.2 dB
      - 49.7 dB
-     - +18.3, +17.8 (+18.7, +18.1 at gmin 1e-18)
-     - -3.1
+     - +18.4, +17.8 (+18.6, +18.1 at gmin 1e-18)
+     - -3.5
      - 65.6
    * - ff
      - 0.45
@@ -372,11 +407,11 @@ MI-DDA at every point
      - 0.400
      - 0.417
      - 52.3 dB
-     - 54.4 dB
+     - 54.8 dB
      - 14.7 dB
      - 45.0 dB
-     - -0.2, -1.2 (+1.1, +0.1 at gmin 1e-18)
-     - -3.4
+     - -0.2, -1.3 (+1.0, -0.0 at gmin 1e-18)
+     - -3.3
      - 63.6
    * - tt 85 C
      - 0.45
@@ -390,11 +425,9 @@ MI-DDA at every point
      - -1.0
      - 70.9
 
-The run of ``make sizing`` stops at ss 0.45 V (see Cc and fast bias), so the table is read from the decks that it wrote, the first four points from its own run and the others run as written with the same ngspice.
+m1 stays at 0.400 to 0.479 and m2 at 0.351 to 0.483, below the 0.5 of the sizes. m1 is lowest at tt -20 C and 0.45 V, and m2 at tt 85 C (0.351 and 0.366) and at ss 0.45 V (0.442). The DC loop gain from equation (4) lies 2.7 dB to 9.8 dB above the simulated one, furthest at tt -20 C and 0.45 V. The simulated one stays above the 99 (40 dB) that 1 % tracking needs and is lowest there (45.0 dB).
 
-m1 stays at 0.400 to 0.479 and m2 at 0.351 to 0.483, below the 0.5 of the sizes. m1 is lowest at tt -20 C and 0.45 V, and m2 at tt 85 C (0.351 and 0.366) and at ss 0.45 V (0.442). The DC loop gain from equation (4) lies 2.7 dB to 9.4 dB above the simulated one, furthest at tt -20 C and 0.45 V. The simulated one stays above the 99 (40 dB) that 1 % tracking needs and is lowest there (45.0 dB).
-
-The in-band Aβ of equation (4) is the DC gain times beta at f0, 52.3 dB to 72.5 dB. The simulated loop gain at 200 Hz is only 14.7 dB to 21.1 dB, because equation (4) leaves out the MI-DDA's poles and the first of them, set by Cc, lies far below f0. Both sides' bulk levels rise alike, from about 0 mV at ff and at tt -20 C to 28 mV at ss and 0.5 V, and W sits between -3.4 mV and +0.3 mV of VCM.
+The in-band Aβ of equation (4) is the DC gain times beta at f0, 52.3 dB to 72.5 dB. The simulated loop gain at 200 Hz is only 14.7 dB to 21.1 dB, because equation (4) leaves out the MI-DDA's poles and the first of them, set by Cc, lies far below f0. Both sides' bulk levels rise alike, from about 0 mV at ff and at tt -20 C to 28 mV at ss and 0.5 V, and W sits between -3.5 mV and -0.4 mV of VCM.
 
 Source rail
 -----------
@@ -480,27 +513,31 @@ The loop's unity-gain frequency is β Gm1/Cc and the output pole is gm16/CL. A p
 
   Cc >= 2 β Gm1 CL / gm16
 
-with β = 1/3 from equation (3), the largest divider gain, CL = 10 pF and Gm1 = 2 gmb1/((1 - m1)(1 - m2)) from the schematic's figures. The script computes it at every point at IBIAS and stops when the table's Cc is below it (tests ``cc-check-under``, ``cc-check-over``). The least Cc runs from 1.184 pF (tt -20 C, 0.45 V) to 1.949 pF (ff, 0.5 V) in the decks of ``make sizing`` (2026-12-25), so 3 pF holds at every point. The estimate leaves out the poles at the PPF nodes, which the longer devices lower, so Cc is set by the stability bench instead: 3 pF gave a phase margin of 56.3 degrees at worst at both bias points on the MI-DDA before the source rail (``signoff run signoff/ddta.toml``, 2026-12-25, see MIMO-DDTA).
+with β = 1/3 from equation (3), the largest divider gain, CL = 10 pF and Gm1 = 2 gmb1/((1 - m1)(1 - m2)) from the schematic's figures. The script computes it at every point at IBIAS and stops when the table's Cc is below it (tests ``cc-check-under``, ``cc-check-over``). The least Cc runs from 1.184 pF (tt -20 C, 0.45 V) to 1.949 pF (ff, 0.5 V) in the run of ``make sizing`` of 2026-12-25, so 3 pF holds at every point. The estimate leaves out the poles at the PPF nodes, which the longer devices lower, so Cc is set by the stability bench instead: 3 pF gave a phase margin of 56.3 degrees at worst at both bias points on the MI-DDA before the source rail (``signoff run signoff/ddta.toml``, 2026-12-25, see MIMO-DDTA).
 
-DDTA4's MI-DDA sits inside the Z loop, whose crossover is gm4/(2π C_Z), with gm4 the MO-TA gm at ISET sqrt(10) from a second MO-TA input stage at that current in the same deck. The follower's -3 dB bandwidth f_fast at ``ibias_fast`` must reach 1.5 times that crossover:
+The fast-bias rule treats the MI-DDA as a follower inside the loop through node Z, whose crossover is gm4/(2π C_Z). gm4 is the MO-TA gm at ISET sqrt(10), from the third AC run of ``mota2`` in the same deck (see MO-TA). The follower's -3 dB bandwidth f_fast at ``ibias_fast`` must reach 1.5 times that crossover:
 
   f_fast 2π C_Z / gm4 >= 1.5
 
-The deck measures the bandwidth of W over YP1 in the unity-gain connection with 10 pF on W, by an AC run from 10 Hz to 1 MHz, first at IBIAS and then at ``ibias_fast`` from a new operating point. The bandwidth at IBIAS is read but enters no rule. The script computes the ratio at every point and prints the least with its point. When that is below 1.5 it prints a line that begins ``sizing: miss:`` and goes on, so the predictions are still written (tests ``fast-*`` and ``predictions-fast-bias``).
+DDTA4 does not use the fast bias. Its MO-TA reads node Z at YP1, so the loop through Z does not pass through the MI-DDA (design review, finding 23, and DDTA variants in ``doc/ddta.rst``). The prediction is kept, and its miss stays listed as ``tests:predictions-fast-bias`` in ``signoff/pending``.
 
-With ``ibias_fast`` at 30 nA (6 x IBIAS) the follower reaches only 0.12 to 1.15 times the Z loop's crossover where it follows at all, and the 1.5 margin is missed at every point. At ss and at tt -20 C, both at 0.45 V, it does not follow. MP cannot carry 30 nA with the 0.45 V supply there, so pf falls to 18 mV at ss and 11 mV at tt -20 C, the first stage is starved and W sits at 13 mV and 10 mV, with a gain from YP1 at 10 Hz of -19 dB and -29 dB. The ``meas`` of the -3 dB point then finds no crossing, ngspice reports an error, and ``make sizing`` stops at ss 0.45 V without writing ``design/predictions.csv`` (2026-12-25). The Z loop is left to the DDTA's Z-loop bench.
+The deck measures the bandwidth of W over YP1 in the unity-gain connection with 10 pF on W, by an AC run from 10 Hz to 1 MHz, first at IBIAS and then at ``ibias_fast`` from a new operating point. The bandwidth at IBIAS is read but enters no rule. The script computes the ratio at every point and prints the least with its point. When that is below 1.5 it prints a line that begins ``sizing: miss:`` and goes on, so the predictions are still written (tests ``fast-*`` and ``predictions-fast-bias``). When the follower at the fast bias is already below -3 dB at 10 Hz, the deck skips the -3 dB measurement and the ratio is 0 (``sizing::fast_point``, test ``fast-not-following``).
+
+With ``ibias_fast`` at 30 nA (6 x IBIAS) the follower reaches only 0.18 to 1.07 times the Z loop's crossover where it follows at all, and the 1.5 margin is missed at every point (``make sizing``, 2026-12-25). At ss and at tt -20 C, both at 0.45 V, it does not follow, with a gain from YP1 at 10 Hz of -19.2 dB and -29.3 dB. MP cannot carry 30 nA with the 0.45 V supply there, so pf falls to 18 mV at ss and 11 mV at tt -20 C, the first stage is starved and W sits at 13 mV and 10 mV (decks of ``make sizing``, 2026-12-25, with pf and W printed after the fast operating point). The loop through Z is held by the ``z_phase_margin`` row of ``signoff/ddta.toml``.
 
 Predictions
 -----------
 
-``design/predictions.csv`` is still the file written for the MI-DDA before the source rail, because ``make sizing`` does not complete on the current schematic (see Cc and fast bias). It has neither ``vs_mv`` nor ``vdd_vs_ut``, and ``make check-design`` and test ``predictions-rail`` fail until it is written again.
+``design/predictions.csv`` is written by the run of ``make sizing`` of 2026-12-25, whose log is ``build/run/sizing.log``. The output conductance of one output is not a column of the file and is taken from the log's line for each point.
 
-.. list-table:: ``design/predictions.csv``, ``make sizing``, 2026-12-25
+.. list-table:: ``design/predictions.csv`` and ``build/run/sizing.log``, ``make sizing``, 2026-12-25
    :header-rows: 1
 
    * - corner
      - VDD
      - gm2 nS
+     - eq. (8) over gm2
+     - gout per output nS
      - gX nS
      - f0 Hz
      - Q
@@ -511,121 +548,142 @@ Predictions
      - follower over Z loop
    * - tt
      - 0.50
-     - 26.205
-     - 0.6094
-     - 200.00
+     - 26.356
+     - 1.21
+     - 0.367
+     - 0.7493
+     - 199.99
      - 1.0000
-     - 0.000
-     - 0.2699
-     - 0.0990
-     - 1.700
-     - 1.190
+     - -0.000
+     - 0.2432
+     - 0.3159
+     - 1.912
+     - 0.958
    * - ss
      - 0.50
-     - 26.452
-     - 0.6055
-     - 201.85
-     - 1.0005
-     - -0.033
-     - 0.2731
-     - 0.0202
-     - 1.549
-     - 0.871
+     - 24.010
+     - 1.35
+     - 0.346
+     - 0.7024
+     - 182.26
+     - 0.9988
+     - -0.011
+     - 0.2439
+     - 0.1413
+     - 1.770
+     - 0.344
    * - ff
      - 0.50
-     - 25.921
-     - 0.6584
-     - 198.01
-     - 0.9969
-     - -0.015
-     - 0.2680
-     - 0.2562
-     - 1.799
-     - 1.316
+     - 28.444
+     - 1.10
+     - 0.389
+     - 0.8611
+     - 216.04
+     - 0.9973
+     - -0.017
+     - 0.2466
+     - 0.3414
+     - 1.949
+     - 1.022
    * - tt -20 C
      - 0.50
-     - 28.572
-     - 0.6584
-     - 218.03
-     - 1.0003
-     - 0.004
-     - 0.2693
-     - 0.1481
-     - 1.637
-     - 0.956
+     - 24.237
+     - 1.47
+     - 0.361
+     - 0.7334
+     - 184.06
+     - 0.9974
+     - -0.018
+     - 0.2443
+     - 0.3124
+     - 1.738
+     - 0.183
    * - tt 85 C
      - 0.50
-     - 23.196
-     - 0.7002
-     - 177.48
-     - 0.9900
-     - -0.090
-     - 0.2541
-     - 0.0535
-     - 1.725
-     - 1.293
+     - 26.958
+     - 1.02
+     - 0.384
+     - 0.9277
+     - 205.19
+     - 0.9914
+     - -0.055
+     - 0.2473
+     - 0.2326
+     - 1.833
+     - 1.071
    * - tt
      - 0.45
-     - 25.944
-     - 0.8824
-     - 199.09
-     - 0.9847
-     - -0.095
-     - 0.2703
-     - 0.1309
-     - 1.666
-     - 1.097
+     - 24.730
+     - 1.27
+     - 0.414
+     - 0.8438
+     - 188.20
+     - 0.9919
+     - -0.051
+     - 0.2444
+     - 0.3281
+     - 1.740
+     - 0.348
    * - ss
      - 0.45
-     - 26.186
-     - 0.8617
-     - 200.82
-     - 0.9862
-     - -0.126
-     - 0.2732
-     - 0.0274
-     - 1.502
-     - 0.246
+     - 20.477
+     - 1.56
+     - 0.375
+     - 0.7608
+     - 155.96
+     - 0.9876
+     - -0.091
+     - 0.2466
+     - 0.1706
+     - 1.430
+     - 0.000
    * - ff
      - 0.45
-     - 25.679
-     - 0.9494
-     - 197.33
-     - 0.9806
-     - -0.118
-     - 0.2691
-     - 0.2889
-     - 1.753
-     - 1.250
+     - 27.034
+     - 1.14
+     - 0.443
+     - 0.9691
+     - 205.92
+     - 0.9894
+     - -0.067
+     - 0.2474
+     - 0.3420
+     - 1.816
+     - 0.584
    * - tt -20 C
      - 0.45
-     - 28.291
-     - 0.8662
-     - 216.67
-     - 0.9894
-     - -0.065
-     - 0.2699
-     - 0.1977
-     - 1.571
-     - 0.250
+     - 18.544
+     - 1.88
+     - 0.365
+     - 0.7417
+     - 141.28
+     - 0.9836
+     - -0.118
+     - 0.2484
+     - 0.3283
+     - 1.184
+     - 0.000
    * - tt 85 C
      - 0.45
-     - 23.030
-     - 1.1057
-     - 177.84
-     - 0.9658
-     - -0.244
-     - 0.2559
-     - 0.0729
-     - 1.706
-     - 1.252
+     - 25.942
+     - 1.05
+     - 0.469
+     - 1.1001
+     - 198.27
+     - 0.9803
+     - -0.127
+     - 0.2494
+     - 0.2607
+     - 1.759
+     - 0.873
 
-The file also holds gm1 to gm4 (gm4 at ISET, not the gm at ISET sqrt(10) of the fast-bias rule), gY, C1 and C2 with their divider capacitance, equation (8)'s gm, the in-band and DC Aβ of equation (4) (``avo_db``, ``avo_dc_db``), m1, m2, the bulk level of side B at both gmin settings (``bulk_mv``, ``bulk_mv_alt``) and the simulated loop gains (``loop_f0_db``, ``loop_dc_db``). f0 follows gm, which falls as 1/T at a fixed ISET, from 218 Hz cold to 177 Hz hot. Q stays within 3.5 % and the LP DC gain within 0.3 dB of their design values at every point. The output conductance of one output is 0.30 nS at tt and 0.32 nS at tt 85 C, and rises to 0.52 nS at tt 85 C and 0.45 V, past the 0.5 nS target of the DDTA configuration.
+The file also holds gm1 to gm4 (gm4 at ISET, not the gm at ISET sqrt(10) of the fast-bias rule), gY, C1 and C2 with their divider capacitance, equation (8)'s gm (``gm_eq8_ns``), the in-band and DC Aβ of equation (4) (``avo_db``, ``avo_dc_db``), m1, m2, the bulk level of side B at both gmin settings (``bulk_mv``, ``bulk_mv_alt``) and the simulated loop gains (``loop_f0_db``, ``loop_dc_db``). f0 follows the simulated gm at the fixed ISET. It spans 182 Hz to 216 Hz at 0.5 V and 141 Hz to 206 Hz at 0.45 V, lowest at tt -20 C and 0.45 V and highest at ff and 0.5 V. Q stays within 2 % and the LP DC gain within 0.13 dB of their design values at every point. The output conductance of one output is 0.367 nS at tt and 0.5 V. It spans 0.346 nS to 0.389 nS at 0.5 V and 0.365 nS to 0.469 nS at 0.45 V, highest at tt 85 C and 0.45 V, so every point stays below the 0.5 nS of the ``output_conductance_ddta1`` to ``_ddta4`` rows.
 
 Limits of the prediction
 ------------------------
 
-- The tracking alpha of each DDTA takes equation (4), the DC open-loop gain, with beta at f0. The MI-DDA's own poles are not modelled, so alpha is set by a loop gain of 60 dB to 69 dB where the simulated loop gain at f0 is 20 dB to 22 dB and in quadrature.
-- The follower at ``ibias_fast`` reaches only 0.12 to 1.15 times the Z loop's crossover, misses the 1.5 margin at every point and does not follow at ss and tt -20 C at 0.45 V. The Z loop is left to the DDTA's Z-loop bench. At the fast bias the deck reads the bandwidth alone, and the Cc rule, W, the bulk levels and the supply current are taken at IBIAS only.
-- The MO-TA degeneration is drawn as two triode devices in parallel between the sources of the input pair, each in the well of one input. That arrangement gives the factor 4k/(4k + 1) of equation (8). Its drains are held at VCM.
+- The tracking alpha of each DDTA takes equation (4), the DC open-loop gain, with beta at f0. The MI-DDA's own poles are not modelled, so alpha is set by a loop gain of 52 dB to 73 dB where the simulated loop gain at f0 is 15 dB to 21 dB and in quadrature.
+- The follower at ``ibias_fast`` reaches only 0.18 to 1.07 times the Z loop's crossover, misses the 1.5 margin at every point and does not follow at ss and tt -20 C at 0.45 V. DDTA4 does not use the fast bias. At the fast bias the deck reads the bandwidth alone, and the Cc rule, W, the bulk levels and the supply current are taken at IBIAS only.
+- Only ``mota2`` and its + output OP1 are simulated. The - outputs of DDTA3 and DDTA4 take the gm and gout of OP1, and DDTA1's output takes them scaled by gm1/gm3. OP1 and IN are held at VCM, not at the levels of the biquad's nodes and of W.
+- Equation (8) overestimates the simulated gm by up to 1.88 times and is printed for comparison only (``tests:predictions-eq8``).
 - The bulk levels at ss and tt -20 C are one solution of an ill-conditioned state and are shown with their spread over two solver settings. The second starting point that the plan asks of DC benches, the end of a long transient, is not run here.

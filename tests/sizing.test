@@ -74,6 +74,20 @@ test eq8-k-zero {a degeneration ratio of zero is refused} -body {
     sizing::ta_gm 0.25 0 5e-9 1.3 27
 } -returnCodes error -match glob -result {*k must be a positive number*}
 
+# widths are totals over the fingers: (15/1) / (30/1)
+test eq8-k-hand {k of a two-finger input and a one-finger degeneration by hand} {
+    sizing::ta_k {input {type p w 30 l 1 nf 2} degeneration {type p w 15 l 1 nf 1}}
+} 0.5
+
+test eq8-k-length {k follows W/L, not the finger count} {
+    list [sizing::ta_k {input {type p w 30 l 1 nf 2} degeneration {type p w 15 l 2 nf 1}}] \
+        [sizing::ta_k {input {type p w 30 l 1 nf 1} degeneration {type p w 15 l 1 nf 3}}]
+} {0.25 0.5}
+
+test eq8-k-no-width {a degeneration without width is refused} -body {
+    sizing::ta_k {input {type p w 30 l 1 nf 2} degeneration {type p w 0 l 1 nf 1}}
+} -returnCodes error -result {sizing: W of the degeneration must be a positive number, got '0'}
+
 # figures of one run, each gds its own value
 proc run_figures {args} {
     set f {}
@@ -88,7 +102,7 @@ proc run_figures {args} {
     dict set f m9_gm 40e-9
     dict set f m7_gm 40e-9
     foreach {key value} {ta_gm 130e-9 ta_gmbs 42e-9 ta_gds 8e-9 ta_id 5e-9 beta_f0 0.3 c_div 0.35e-12
-        gm_ta 26e-9 gm_ta_fast 80e-9 gout_n 0.1e-9 gout_p 0.2e-9 beta_dc 0.1 beta_dc_alt 0.1 g_div 2e-12 g_div_alt 2e-12
+        gm_ta 26e-9 gm_ta_fast 80e-9 gout_ta 0.3e-9 beta_dc 0.1 beta_dc_alt 0.1 g_div 2e-12 g_div_alt 2e-12
         follow_hz 5e3 fast_gain_db -0.1 follow_fast 36e3} {
         dict set f $key $value
     }
@@ -261,6 +275,19 @@ test worse-load-both {the larger divider load is taken in both orders} {
         [dict get [sizing::ddta [run_figures g_div 1e-12 g_div_alt 3e-12] 27] g_div]
 } {3e-12 3e-12}
 
+# MO-TA figures: eta 42/130, n = 5 nA / (130 nS x 25.865 mV)
+test ddta-ta-hand {eta, n, gm and gout of the MO-TA from its figures} {
+    set d [sizing::ddta [run_figures] 27]
+    list [format %.5f [dict get $d eta]] [format %.4f [dict get $d n]] \
+        [dict get $d gm] [dict get $d gm_fast] [dict get $d gout]
+} {0.32308 1.4870 26e-9 80e-9 0.3e-9}
+
+test ddta-ta-sign {a MO-TA gm or gout below zero stops the script} {
+    list [catch {sizing::ddta [run_figures gm_ta -26e-9] 27} one] $one \
+        [catch {sizing::ddta [run_figures gm_ta_fast -80e-9] 27} two] $two \
+        [catch {sizing::ddta [run_figures gout_ta -0.3e-9] 27} three] $three
+} {1 {sizing: MO-TA gm must be a positive number, got '-26e-9'} 1 {sizing: MO-TA gm at the fast bias must be a positive number, got '-80e-9'} 1 {sizing: MO-TA output conductance must be a positive number, got '-0.3e-9'}}
+
 test ddta-latch {figures that put m1 at 1 or more stop the script} -body {
     sizing::ddta [run_figures m9_gm 120e-9] 27
 } -returnCodes error -match glob -result {*m1 of * is outside 0 to 1*}
@@ -314,8 +341,18 @@ proc with_value {text name value} {
 }
 
 test figures-whole {a whole run gives every figure} {
-    dict get [sizing::figures $run_text $run_names] gm_ta
-} 2.62212E-08
+    set f [sizing::figures $run_text $run_names]
+    list [dict get $f gm_ta] [dict get $f gout_ta]
+} {2.63561E-08 3.67406E-10}
+
+test figures-gout-missing {a run without the MO-TA output conductance is refused} -body {
+    regsub -line {^fig gout_ta = .*\n} $run_text {} text
+    sizing::figures $text $run_names
+} -returnCodes error -result {sizing: ngspice printed no gout_ta}
+
+test figures-gout-garbled {a garbled output conductance is refused} -body {
+    sizing::figures [with_value $run_text gout_ta "1.34-349E-10"] $run_names
+} -returnCodes error -result {sizing: gout_ta is not a number: '1.34-349E-10'}
 
 test figures-truncated {a run cut short is refused} -body {
     sizing::figures [join [lrange [split $run_text \n] 0 end-5] \n] $run_names
@@ -387,12 +424,29 @@ set fresh [file join $netlist_dir midda.spice]
 set netlist_status [catch {exec [info nameofexecutable] [file join $root xschem netlist.tcl] [file join $root xschem midda.sch] \
     [file join $root build prims] $fresh 2>@1} netlist_log]
 
+set ta_fresh [file join $netlist_dir $sizing::ta_netlist.spice]
+set ta_status [catch {exec [info nameofexecutable] [file join $root xschem netlist.tcl] [file join $root xschem $sizing::ta_netlist.sch] \
+    [file join $root build prims] $ta_fresh 2>@1} ta_log]
+
 proc changed {args} {
-    global fresh netlist_dir netlist_status netlist_log
+    global fresh netlist_status netlist_log
     if {$netlist_status} {
         error "netlist.tcl failed: $netlist_log"
     }
-    set text [read_file $fresh]
+    edited $fresh {*}$args
+}
+
+proc changed_ta {args} {
+    global ta_fresh ta_status ta_log
+    if {$ta_status} {
+        error "netlist.tcl failed: $ta_log"
+    }
+    edited $ta_fresh {*}$args
+}
+
+proc edited {path args} {
+    global netlist_dir
+    set text [read_file $path]
     foreach {from to} $args {
         if {![regsub -line -- $from $text $to text]} {
             error "the case edit '$from' matches nothing"
@@ -463,6 +517,48 @@ test netlist-rail {a shunt of the rail on another net is named} -body {
     check_netlist [changed {^XMS VSS pf vs vs } {XMS VSS pf vs VDD }]
 } -returnCodes error -match glob -result {*XMS has nets vss pf vs vdd, the table vss pf vs vs}
 
+# the DDTA netlist of the deck: the MI-DDA inside it and the MO-TA cell
+proc check_ta {path} {
+    sizing::check_ta $path $sizing::ta_cell [dict get [table] ta]
+}
+
+test ta-netlist-schematic {the DDTA schematic's netlist holds the table's MI-DDA and a MO-TA of the table's sizes} -body {
+    if {$ta_status} {
+        error "netlist.tcl failed: $ta_log"
+    }
+    list [check_netlist $ta_fresh] [check_ta $ta_fresh]
+} -result {34 {}}
+
+test ta-netlist-width {a degeneration of another width is named} -body {
+    set w [dict get [table] ta degeneration w]
+    list [catch {check_ta [changed_ta {^(XM11 s1 vb s2 IN \S+ L=\S+) W=\S+} "\\1 W=[expr {$w + 1}]"]} message] \
+        [expr {$message eq "sizing: XM11 of mota2 has w [expr {$w + 1}], the table's degeneration $w"}]
+} -result {1 1}
+
+test ta-netlist-fingers {an input pair device of another finger count is named} -body {
+    set nf [dict get [table] ta input nf]
+    list [catch {check_ta [changed_ta {^(XM2 d2 vb s2 VCM .*) nf=\d+} "\\1 nf=[expr {$nf + 1}]"]} message] \
+        [expr {$message eq "sizing: XM2 of mota2 has nf [expr {$nf + 1}], the table's input $nf"}]
+} -result {1 1}
+
+test ta-netlist-ports {a MO-TA with its ports in another order is refused} -body {
+    check_ta [changed_ta {^\.subckt mota2 VDD VSS VCM IN OP1 ISET$} {.subckt mota2 VDD VSS VCM IN ISET OP1}]
+} -returnCodes error -result {sizing: mota2 has ports vdd vss vcm in iset op1, the deck wires vdd vss vcm in op1 iset}
+
+test ta-netlist-no-cell {a netlist without the MO-TA is refused} -body {
+    check_ta $fresh
+} -returnCodes error -match glob -result {*midda.spice holds no .subckt mota2}
+
+# DDTA1's drawn trim against the computed one
+test trim-within {drawn trims within 1 % of the computed one pass, above and below} -body {
+    list [sizing::check_trim 1.0 1.0099] [sizing::check_trim 1.0 0.9901]
+} -output "sizing: DDTA1 outputs drawn at 1.0000 x, gm1/gm3 at tt 1.0099\nsizing: DDTA1 outputs drawn at 1.0000 x, gm1/gm3 at tt 0.9901\n" -result {{} {}}
+
+test trim-off {a drawn trim more than 1 % off stops the script, below and above} -body {
+    list [catch {sizing::check_trim 1.0 1.024} one] $one \
+        [catch {sizing::check_trim 1.0 0.985} two] [string match {*drawn at 1.0000 x, +1.52 % off the gm1/gm3 of 0.9850 at tt.*} $two]
+} -output "*" -match glob -result {1 {sizing: DDTA1 outputs are drawn at 1.0000 x, -2.34 % off the gm1/gm3 of 1.0240 at tt. Set variants ddta1 trim in design/table.tcl within 1 % of it.} 1 1}
+
 # the rail by hand: VDD - vs is VSG of MP less VSG of MS, so in weak
 # inversion n UT ln((I_MP/S_MP)/(I_MS/S_MS)), with n of MP from its gm and
 # id. The rest is the threshold of the 1 um MS against the 8 um MP.
@@ -503,16 +599,6 @@ test op-fallback {without the solver lines ngspice takes the transient's end for
     removeDirectory fallback
 }
 
-# junction geometry against the kit's extraction of the 4/1 pfet of the
-# three-input pair (ad=1.6 pd=8.8)
-test junction-extracted {one unshared finger matches the extracted pair} {
-    sizing::junction 4 1
-} {ad=1.6 as=1.6 pd=8.8 ps=8.8}
-
-test junction-shared {two fingers share the middle strip} {
-    sizing::junction 4 2
-} {ad=1.2 as=1.2 pd=6.6 ps=6.6}
-
 # second simulation of the loss model: ideal DDTAs with the same losses
 test loss-model-simulated {f0, Q and DC gain of the loss model against the ideal biquad} {
     set p {gm1 26e-9 gm2 25e-9 gm3 25e-9 gm4 25e-9 c1 20e-12 c2 23e-12 gx 1e-9 gy 2e-9 alpha 0.98}
@@ -528,20 +614,44 @@ test loss-model-simulated {f0, Q and DC gain of the loss model against the ideal
         [near [math::complexnumbers::mod $low] [dict get $model dc] 1e-3]
 } {1 ok ok}
 
-# second simulation of an output's conductance: DC steps against the AC run
-test gout-dc-steps {the self-cascode output conductance from two operating points} {
-    source [file join $root design table.tcl]
-    set dir [makeDirectory gout]
-    set lines [list "gout" ".lib $pdk/sky130A/libs.tech/combined/sky130.lib.spice tt" ".temp 27" \
-        ".param vdd=0.5" "Vdd vdd 0 {vdd}" "Vcm vcm 0 {vdd/2}" {*}[sizing::ta_lines [dict get $design ta] 5.27e-9] \
-        ".control" "op" "let i0 = i(von)" {set i0 = "$&i0"} "alter von dc = 0.01" "op" \
-        {let g = (i(von) - $i0) / 0.01} {echo "fig g_dc = $&g"} "alter von dc = 0" "ac lin 1 1 1" \
-        {let g = mag(i(von))} {echo "fig g_ac = $&g"} ".endc" ".end"]
+# second simulation of the MO-TA cell: DC steps of 5 mV either way against
+# the deck's AC figures, at ISET and at the fast ISET
+proc ta_steps {} {
+    global pdk ta_fresh ta_status ta_log ta_figures
+    if {[info exists ta_figures]} {
+        return $ta_figures
+    }
+    if {$ta_status} {
+        error "netlist.tcl failed: $ta_log"
+    }
+    set iset 6e-9
+    set fast [expr {$iset * sqrt(10)}]
+    set lines [list "MO-TA steps" ".lib $pdk/sky130A/libs.tech/combined/sky130.lib.spice tt" ".temp 27" \
+        ".param vdd=0.5" "Vdd vdd 0 {vdd}" "Vcm vcm 0 {vdd/2}" ".include $ta_fresh" \
+        {*}[sizing::ta_lines $sizing::ta_cell $iset] {*}[sizing::solver_lines]]
+    foreach {name source sign current} [list gout_dc vtop -1 $iset gm_dc vtin 1 $iset gm_fast_dc vtin 1 $fast] {
+        lappend lines "alter iset dc = $current" "alter $source dc = 0.005" "op" "let up = i(vtop)" {set up = "$&up"} \
+            "alter $source dc = -0.005" "op" "let g = $sign * (\$up - i(vtop)) / 0.01" "echo \"fig $name = \$&g\"" \
+            "alter $source dc = 0"
+    }
+    lappend lines "alter iset dc = $iset" {*}[sizing::ta_ac_lines $iset] ".endc" ".end"
+    set dir [makeDirectory ta_steps]
     sizing::folder $dir [join $lines \n]
-    set figures [lindex [sizing::run [list [list $dir {g_dc g_ac}]] 1] 0]
-    removeDirectory gout
-    near [expr {abs([dict get $figures g_dc])}] [dict get $figures g_ac] 0.05
+    set ta_figures [lindex [sizing::run [list [list $dir {gout_dc gm_dc gm_fast_dc gm_ta gout_ta gm_ta_fast}]] 1] 0]
+    removeDirectory ta_steps
+    return $ta_figures
+}
+
+test gout-dc-steps {the output conductance of OP1 from two operating points} {
+    set f [ta_steps]
+    near [dict get $f gout_dc] [dict get $f gout_ta] 0.05
 } ok
+
+test gm-dc-steps {gm into OP1 from two operating points, positive for the + output, at ISET and the fast ISET} {
+    set f [ta_steps]
+    list [expr {[dict get $f gm_ta] > 0}] [near [dict get $f gm_dc] [dict get $f gm_ta] 0.05] \
+        [near [dict get $f gm_fast_dc] [dict get $f gm_ta_fast] 0.05]
+} {1 ok ok}
 
 # committed predictions
 proc predictions {} {

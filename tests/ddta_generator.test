@@ -1,0 +1,146 @@
+package require tcltest
+namespace import tcltest::*
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root xschem spice.tcl]
+source [file join $root xschem ddta.tcl]
+
+namespace eval generator {
+    variable root $::root
+}
+
+proc generator::slurp {path} {
+    set in [open $path]
+    set text [read $in]
+    close $in
+    return $text
+}
+
+proc generator::design {} {
+    variable root
+    source [file join $root design table.tcl]
+    return $design
+}
+
+proc generator::netlist {variant} {
+    variable root
+    set path [file join $root build xschem $variant.spice]
+    if {![file exists $path]} {
+        error "build/xschem/$variant.spice is missing, make netlists writes it"
+    }
+    return [slurp $path]
+}
+
+# ports and cards of one .subckt
+proc generator::subckt {text cell} {
+    set inside 0
+    foreach card [spice::cards $text] {
+        set words [spice::words $card]
+        set first [string tolower [lindex $words 0]]
+        if {$first eq ".subckt" && [lindex $words 1] eq $cell} {
+            set inside 1
+            set ports [lsearch -all -inline -not [lrange $words 2 end] *=*]
+            set cards {}
+        } elseif {$inside && $first eq ".ends"} {
+            return [dict create ports $ports cards $cards]
+        } elseif {$inside} {
+            lappend cards $card
+        }
+    }
+    error "no .subckt $cell in the netlist"
+}
+
+# the netlist against the generated text: devices, pins and the input net
+proc generator::netlist_problems {name} {
+    variable root
+    set design [design]
+    set variant [dict get $design variants $name]
+    set mota mota[string index $name end]
+    set files [ddta::variant $root $design $name]
+    set text [netlist $name]
+    set problems {}
+
+    set devices [regexp -all -line {^C \{sky130_fd_pr/} [dict get $files $mota.sch]]
+    set cell [subckt $text $mota]
+    set cards [llength [lsearch -all -regexp [dict get $cell cards] {^[Xx]}]]
+    if {$devices == 0 || $cards != $devices} {
+        lappend problems "$cards X cards in .subckt $mota, $devices devices in $mota.sch"
+    }
+
+    set pins [ddta::output_pins [dict get $variant outputs]]
+    foreach {subckt wanted} [list $mota [concat {VDD VSS VCM IN} $pins ISET] \
+            $name [concat {VDD VSS VCM YP1 YP2 YN1 YN2 W} $pins {ISET IBIAS}]] {
+        set ports [dict get [subckt $text $subckt] ports]
+        if {$ports ne $wanted} {
+            lappend problems ".subckt $subckt has ports {$ports}, the outputs {[dict get $variant outputs]} give {$wanted}"
+        }
+    }
+
+    set instance [lsearch -inline -nocase -regexp [dict get [subckt $text $name] cards] {^XTA\s}]
+    set nets [lrange [spice::words $instance] 1 end-1]
+    set input [lindex $nets [lsearch [dict get $cell ports] IN]]
+    if {$input ne [dict get $variant input]} {
+        lappend problems "XTA of $name has IN on '$input', the table's input is [dict get $variant input]"
+    }
+    return $problems
+}
+
+# xschem files that differ from what the generator writes
+proc generator::stale {name} {
+    variable root
+    set files [ddta::variant $root [design] $name]
+    set index [string index $name end]
+    set problems {}
+    set wanted [lsort [list mota$index.sch mota$index.sym $name.sch $name.sym]]
+    if {[lsort [dict keys $files]] ne $wanted} {
+        lappend problems "the generator writes {[dict keys $files]}, not {$wanted}"
+    }
+    dict for {file text} $files {
+        set path [file join $root xschem $file]
+        if {![file exists $path]} {
+            lappend problems "xschem/$file is missing"
+        } elseif {[slurp $path] ne $text} {
+            lappend problems "xschem/$file differs from the generator's text"
+        }
+    }
+    return $problems
+}
+
+# output pins
+test generator-pins-plus {one + output is OP1} {
+    ddta::output_pins {+}
+} OP1
+
+test generator-pins-ddta3 {two - and a + output count each sign apart} {
+    ddta::output_pins {- - +}
+} {ON1 ON2 OP1}
+
+test generator-pins-ddta4 {a + between two - outputs keeps its place} {
+    ddta::output_pins {- + -}
+} {ON1 OP1 ON2}
+
+test generator-pins-unknown {an unknown sign is refused} -body {
+    ddta::output_pins {+ x}
+} -returnCodes error -result {ddta: unknown output sign 'x' in {+ x}}
+
+test generator-pins-empty {an empty output list is refused} -body {
+    ddta::output_pins {}
+} -returnCodes error -result {ddta: a MO-TA needs at least one output}
+
+# every variant of the table
+foreach name [dict keys [dict get [generator::design] variants]] {
+    test generator-netlist-$name "$name: the devices, pins and input net of build/xschem/$name.spice match the generated schematic" {
+        generator::netlist_problems $name
+    } {}
+
+    test generator-current-$name "$name: the xschem files of $name and its MO-TA are what the generator writes" {
+        generator::stale $name
+    } {}
+}
+
+test generator-input-refused {a variant whose MO-TA input is neither W nor YP1 is refused} -body {
+    set design [generator::design]
+    dict set design variants ddta2 input YN1
+    ddta::variant $root $design ddta2
+} -returnCodes error -result {ddta: ddta2: the MO-TA input must be W or YP1, not 'YN1'}
+
+cleanupTests

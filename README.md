@@ -11,12 +11,12 @@ Every layout and netlist is generated from the sources in this repository. Nothi
 | `make` | builds every layout and netlist from source and runs `signoff run` on the primitive sweep |
 | `make test` | runs the project's own tests (tcltest, the design files' check, the ring LVS stand-in, the guard-ring rule), then `signoff run` on every configuration in `signoff/`; a failed tcltest case that stands as a `tests:NAME` row of `signoff/pending` is printed as a listed miss and does not fail the run |
 | `make layout` | builds layouts and netlists only, without sign-off |
-| `make netlists` | xschem in batch mode writes `build/xschem/midda.spice` from `xschem/midda.sch`, with the pair primitive's subcircuit appended |
+| `make netlists` | xschem in batch mode writes `build/xschem/midda.spice` from `xschem/midda.sch` and `build/xschem/ddta1.spice` to `ddta4.spice` from the DDTA variants, with the pair primitive's subcircuit appended |
 | `make check-ring-lvs` | Magic extraction of every guard-ring cell against its subcircuit |
 | `make check-rings` | the guard-ring rule (`rules/guard_rings.tcl`) on the GDS of every built layout |
-| `make sizing` | the sizing script: the MI-DDA schematic's operating point at every corner, ISET, trims and per-corner predictions into `design/predictions.csv` |
+| `make sizing` | the sizing script: operating points of the MI-DDA and the MO-TA schematics at every corner, ISET, trims and per-corner predictions into `design/predictions.csv` |
 | `make topology` | the topology study with ideal DDTA models into `design/topology.csv` |
-| `make check-design` | fails when either committed file differs from what its generator writes |
+| `make check-design` | fails when a committed generated file (the predictions, the topology study, the DDTA variants' schematics and symbols) differs from what its generator writes |
 
 The build needs Magic 8.3, netgen 1.5, ngspice 45, xschem 3.4, tclsh 8.6 with tcllib and the sky130A kit under `$PDK_ROOT` (default `/opt/pdk`). `.ci/run` installs the system packages it calls and runs `make test`. Every package that the plan names is served by the registries this project reaches, so none is replaced.
 
@@ -31,11 +31,11 @@ The limits in `signoff/*.limits.toml` and the pending list are copies of the pro
 | path | contents |
 | --- | --- |
 | `prims/` | Tcl procs of the primitives, their sweep table and the build script |
-| `benches/` | ngspice decks of the sign-off benches (`bdpair_*`, `rmos_*` for the primitives, `ddta_*` for the MI-DDA), the hold and two-step rule they include (`hold.inc`, `decide.inc`) and their post scripts (`ddta.tcl`, `thd.tcl`) |
+| `benches/` | ngspice decks of the sign-off benches (`bdpair_*`, `rmos_*` for the primitives, `ddta_*` for the MI-DDA, `ddta1_*` to `ddta4_*` for the DDTA variants with the control parts they include, `cell_op.inc` and `cell_gm.inc`), the hold and two-step rule they include (`hold.inc`, `decide.inc`) and their post scripts (`ddta.tcl`, `thd.tcl`) |
 | `rules/` | layout check scripts run under Magic |
 | `signoff/` | configurations, locked limits, pending list |
 | `tests/` | tcltest suites, `cases/` (own inputs), `fixtures/` (taken from elsewhere), `faults/` (planted faults) |
 | `doc/` | reference manual |
 | `design/` | design table, sizing script, topology study and their generated results |
-| `xschem/` | the MI-DDA schematic and symbols, the pair primitive's symbol, `xschemrc` and the netlist script |
+| `xschem/` | the MI-DDA schematic and symbol, the MO-TA and DDTA variants (`mota1` to `mota4`, `ddta1` to `ddta4`, written by `xschem/ddta.tcl` from `design/table.tcl`), the pair primitive's symbol, `xschemrc` and the netlist script |
 | `layout/`, `speccheck/`, `models/`, `lef/` | the DDTA layout, biquad and detector, still to come |

@@ -74,15 +74,7 @@ check-design: netlists
 	    || { cat build/run/check_design/sizing.out; exit 1; }
 	@tclsh design/topology.tcl build/run/check_design/topology.csv build/run/check_design/topology > build/run/check_design/topology.out 2>&1 \
 	    || { cat build/run/check_design/topology.out; exit 1; }
-	@tclsh xschem/ddta.tcl build/run/check_design/xschem > build/run/check_design/ddta.out 2>&1 \
-	    || { cat build/run/check_design/ddta.out; exit 1; }
-	@status=0; for file in xschem/mota1.sch xschem/mota1.sym xschem/mota2.sch xschem/mota2.sym xschem/mota3.sch xschem/mota3.sym \
-	    xschem/mota4.sch xschem/mota4.sym xschem/ddta1.sch xschem/ddta1.sym xschem/ddta2.sch xschem/ddta2.sym \
-	    xschem/ddta3.sch xschem/ddta3.sym xschem/ddta4.sch xschem/ddta4.sym; do \
-	    if cmp -s $$file build/run/check_design/$$file; then :; \
-	    else echo "check-design: $$file differs from what xschem/ddta.tcl writes"; status=1; fi; \
-	done; [ $$status -eq 0 ] && echo "check-design: the DDTA variants' schematics and symbols are current"; \
-	for file in predictions.csv topology.csv; do \
+	@status=0; for file in predictions.csv topology.csv; do \
 	    if cmp -s design/$$file build/run/check_design/$$file; then echo "check-design: design/$$file is current"; \
 	    else echo "check-design: design/$$file differs from what its generator writes"; diff design/$$file build/run/check_design/$$file | head -20; status=1; fi; \
 	done; exit $$status

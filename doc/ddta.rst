@@ -493,7 +493,7 @@ The reference's mirrors of L = 1 um would give each output about 4.4 nS (design 
 DDTA variants
 -------------
 
-Each DDTA is the MI-DDA driving a MO-TA, with the pins of the plan's pin table. ``xschem/ddta.tcl`` writes the MO-TA and the DDTA of every variant of ``design/table.tcl`` (``xschem/mota1.sch`` to ``mota4.sch``, ``ddta1.sch`` to ``ddta4.sch`` and their symbols), and ``make check-design`` fails when the committed files differ from what it writes. The output pins are named in list order, the k-th + as OPk and the k-th - as ONk.
+Each DDTA is the MI-DDA driving a MO-TA, with the pins of the plan's pin table. ``xschem/ddta.tcl`` writes the MO-TA and the DDTA of every variant of ``design/table.tcl`` (``xschem/mota1.sch`` to ``mota4.sch``, ``ddta1.sch`` to ``ddta4.sch`` and their symbols), and ``tests/ddta_generator.test`` fails when the committed files differ from what it writes. The output pins are named in list order, the k-th + as OPk and the k-th - as ONk.
 
 .. list-table::
    :header-rows: 1
@@ -608,6 +608,23 @@ Misses of the variants
 ~~~~~~~~~~~~~~~~~~~~~~
 
 The gm span misses at every corner and stands in ``signoff/pending`` as ``ddta:spec:gm_span_ddtaN/schematic``. gm over ISET falls as ISET rises: gmb/ID of the input device falls from 8.6 /V to 7.4 /V over the sweep, because its gate moves with the current and its slope factor with it, and the tail and sink mirrors lose 4 % to 5 % at ISET sqrt(10). Widening the tails (4/8 to 16/4) and sinks (4/4 to 16/8) took the span at tt from 7.22 to 7.70, and a pair twice as wide to 7.84, but that pair put 0.67 pF to 0.69 pF on node Z through its bulk, so it was not kept. At tt -20 C and ss the pair's drain and the copy into gn also lose headroom at ISET sqrt(10). The biquad's tuning_span row asks for 5, which the span meets with margin. Equation (8) with the input device's own eta and n overestimates gm by 1.02 to 1.47 at 0.5 V (``tests:predictions-eq8``, see Sizing).
+
+Crossings of the variants
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The op and gm benches of the four variants were run once outside CI on a copy of the configuration with two more corners (``signoff sim`` with ``--corner ss_cold`` and ``--corner ff_hot_low``, 2026-12-25):
+
+.. list-table::
+   :header-rows: 1
+
+   * - point
+     - result
+   * - ss, -20 C, 0.5 V
+     - no operating point in the op bench for any variant at reltol 1e-4, and none in the gm bench for DDTA1 and DDTA2; DDTA3 and DDTA4 read a gm of 12.3 nS at ISET, 7.9 nS at ISET/sqrt(10) and 8.4 nS at ISET sqrt(10), so the MO-TA has no headroom left above ISET there (span 1.05), and 0.28 nS of output conductance
+   * - ff, 85 C, 0.45 V
+     - supply current 151 nA (DDTA1, DDTA2) and 175 nA (DDTA3, DDTA4), least slack 2.7 UT (M15 of the MI-DDA, as for the MI-DDA alone), output conductance 0.58 nS to 0.60 nS, gm 30.2 nS to 31.2 nS at ISET and a span of 5.06
+
+Neither point is mended. Both are listed in ``signoff/pending`` (``tests:crossing_ddta``).
 
 Tests
 ~~~~~

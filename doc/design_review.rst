@@ -38,13 +38,13 @@ Findings of the plan's reviews
      - medium
      - With the bulk forward-biased, gmb/ID is 8.2 to 8.8 /V rather than 6 /V, so f0 at tt is 236 Hz to 281 Hz against the 160 Hz to 240 Hz row.
      - The sizing script sets ISET from the simulated tt gm.
-     - ``make sizing`` sets ISET to 5.268 nA for a predicted 200.00 Hz at tt (test ``predictions-f0-tt``). The measured f0 stays pending as ``biquad:spec:f0_nominal``.
+     - ``make sizing`` sets ISET to 6.0007 nA for a predicted 199.99 Hz at tt from the MO-TA's simulated gm (test ``predictions-f0-tt``). The measured f0 stays pending as ``biquad:spec:f0_nominal``.
    * - 5
      - A 4 UT headroom check fails a correct design.
      - medium
      - Self-cascode bottom devices sit in triode by design, at 11 mV (nfet) and 15 mV (pfet).
      - 4 UT applies only to devices that must saturate, and the op bench prints the slack of each stack.
-     - The op bench of ``signoff/ddta.toml`` prints the VDS over UT of each MI-DDA device that must saturate and holds the least to 4 UT (``saturation_slack``). On the schematic it reads 3.70 UT at tt 85 C (M15) and stands in ``signoff/pending``. The biquad's op bench is not built: ``tests:finding5_headroom``.
+     - The op bench of ``signoff/ddta.toml`` prints the VDS over UT of each MI-DDA device that must saturate and holds the least to 4 UT (``saturation_slack``). On the schematic it reads 3.70 UT at tt 85 C (M15) and stands in ``signoff/pending``. The DDTA variants' op benches hold the MI-DDA's devices with the MO-TA's tails, pair, sinks, copies and self-cascode tops to 4 UT, the bottoms exempt (``saturation_slack_ddta1`` to ``_ddta4``, 4.33 UT at worst). The biquad's op bench is not built: ``tests:finding5_headroom``.
    * - 6
      - The guard-ring script passes an empty or nested layout.
      - medium

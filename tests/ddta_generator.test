@@ -30,25 +30,6 @@ proc generator::netlist {variant} {
     return [slurp $path]
 }
 
-# ports and cards of one .subckt
-proc generator::subckt {text cell} {
-    set inside 0
-    foreach card [spice::cards $text] {
-        set words [spice::words $card]
-        set first [string tolower [lindex $words 0]]
-        if {$first eq ".subckt" && [lindex $words 1] eq $cell} {
-            set inside 1
-            set ports [lsearch -all -inline -not [lrange $words 2 end] *=*]
-            set cards {}
-        } elseif {$inside && $first eq ".ends"} {
-            return [dict create ports $ports cards $cards]
-        } elseif {$inside} {
-            lappend cards $card
-        }
-    }
-    error "no .subckt $cell in the netlist"
-}
-
 # the netlist against the generated text: devices, pins and the input net
 proc generator::netlist_problems {name} {
     variable root
@@ -60,7 +41,7 @@ proc generator::netlist_problems {name} {
     set problems {}
 
     set devices [regexp -all -line {^C \{sky130_fd_pr/} [dict get $files $mota.sch]]
-    set cell [subckt $text $mota]
+    set cell [spice::subckt $text $mota]
     set cards [llength [lsearch -all -regexp [dict get $cell cards] {^[Xx]}]]
     if {$devices == 0 || $cards != $devices} {
         lappend problems "$cards X cards in .subckt $mota, $devices devices in $mota.sch"
@@ -69,13 +50,13 @@ proc generator::netlist_problems {name} {
     set pins [ddta::output_pins [dict get $variant outputs]]
     foreach {subckt wanted} [list $mota [concat {VDD VSS VCM IN} $pins ISET] \
             $name [concat {VDD VSS VCM YP1 YP2 YN1 YN2 W} $pins {ISET IBIAS}]] {
-        set ports [dict get [subckt $text $subckt] ports]
+        set ports [dict get [spice::subckt $text $subckt] ports]
         if {$ports ne $wanted} {
             lappend problems ".subckt $subckt has ports {$ports}, the outputs {[dict get $variant outputs]} give {$wanted}"
         }
     }
 
-    set instance [lsearch -inline -nocase -regexp [dict get [subckt $text $name] cards] {^XTA\s}]
+    set instance [lsearch -inline -nocase -regexp [dict get [spice::subckt $text $name] cards] {^XTA\s}]
     set nets [lrange [spice::words $instance] 1 end-1]
     set input [lindex $nets [lsearch [dict get $cell ports] IN]]
     if {$input ne [dict get $variant input]} {

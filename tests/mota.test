@@ -37,21 +37,10 @@ proc mota::netlist {root variant} {
 
 # ports and cards of one .subckt
 proc mota::subckt {path cell} {
-    set inside 0
-    foreach card [spice::cards [slurp $path]] {
-        set words [spice::words $card]
-        set first [string tolower [lindex $words 0]]
-        if {$first eq ".subckt" && [lindex $words 1] eq $cell} {
-            set inside 1
-            set ports [lsearch -all -inline -not [lrange $words 2 end] *=*]
-            set cards {}
-        } elseif {$inside && $first eq ".ends"} {
-            return [dict create ports $ports cards $cards]
-        } elseif {$inside} {
-            lappend cards $card
-        }
+    if {[catch {spice::subckt [slurp $path] $cell} found]} {
+        error "$path holds no .subckt $cell"
     }
-    error "$path holds no .subckt $cell"
+    return $found
 }
 
 # W/L of one device card

@@ -19,3 +19,22 @@ proc spice::words {card} {
     regsub -all {\{[^\}]*\}} $card {{}} card
     return [regexp -all -inline {\S+} $card]
 }
+
+# ports and cards of one .subckt
+proc spice::subckt {text cell} {
+    set inside 0
+    foreach card [spice::cards $text] {
+        set words [spice::words $card]
+        set first [string tolower [lindex $words 0]]
+        if {$first eq ".subckt" && [lindex $words 1] eq $cell} {
+            set inside 1
+            set ports [lsearch -all -inline -not [lrange $words 2 end] *=*]
+            set cards {}
+        } elseif {$inside && $first eq ".ends"} {
+            return [dict create ports $ports cards $cards]
+        } elseif {$inside} {
+            lappend cards $card
+        }
+    }
+    error "no .subckt $cell"
+}

@@ -16,7 +16,7 @@ Every layout and netlist is generated from the sources in this repository. Nothi
 | `make check-rings` | the guard-ring rule (`rules/guard_rings.tcl`) on the GDS of every built layout |
 | `make sizing` | the sizing script: operating points of the MI-DDA and the MO-TA schematics at every corner, ISET, trims and per-corner predictions into `design/predictions.csv` |
 | `make topology` | the topology study with ideal DDTA models into `design/topology.csv` |
-| `make check-design` | fails when a committed generated file (the predictions, the topology study, the DDTA variants' schematics and symbols) differs from what its generator writes |
+| `make check-design` | fails when either committed file differs from what its generator writes (`tests/ddta_generator.test` does the same for the DDTA variants' schematics and symbols) |
 
 The build needs Magic 8.3, netgen 1.5, ngspice 45, xschem 3.4, tclsh 8.6 with tcllib and the sky130A kit under `$PDK_ROOT` (default `/opt/pdk`). `.ci/run` installs the system packages it calls and runs `make test`. Every package that the plan names is served by the registries this project reaches, so none is replaced.
 

@@ -17,7 +17,7 @@ Cload w 0 10p
 * no transient fallback, so an operating point that does not converge voids the run
 optran 1 1 1 0 0 0
 
-* 2 ms is about 40 periods of the loop's crossover at the slowest corner
+* 2 ms is about 30 periods of the loop's crossover at the slowest corner (14.7 kHz at tt_cold)
 tran 0.5u 2.1m 0 0.5u
 if $sim_status ne 0
   echo "Error: the transient failed, so no figure of this corner"

@@ -39,20 +39,8 @@ foreach leak 1e-15 1e-18
       let supply_current_na = -1e9 * i(vdd)$at
 
       * MI-DDA
-      let rail = v(xdut.xdda.vs)$at
-      let slack_m1a = (rail - v(xdut.xdda.da)$at) / thermal
-      let slack_m1b = (rail - v(xdut.xdda.db)$at) / thermal
-      let slack_mf = (supply - rail) / thermal
-      let slack_mrf = v(xdut.xdda.pf)$at / thermal
-      let slack_m3 = v(xdut.xdda.ka)$at / thermal
-      let slack_m4 = v(xdut.xdda.kb)$at / thermal
-      let slack_m11 = v(xdut.xdda.n2)$at / thermal
-      let slack_m12 = v(xdut.xdda.n1)$at / thermal
-      let slack_m15 = (supply - v(xdut.xdda.n1)$at) / thermal
-      let slack_m13 = v(w)$at / thermal
-      let slack_m16 = (supply - v(w)$at) / thermal
-      compose slacks values $&slack_m1a $&slack_m1b $&slack_mf $&slack_mrf $&slack_m3 $&slack_m4 $&slack_m11 $&slack_m12 $&slack_m15 $&slack_m13 $&slack_m16
-      let slack_dda = vecmin(slacks)
+      set dda = xdut.xdda
+      .include $ROOT/benches/dda_slack.inc
 
       * MO-TA: tails, pair, feed of ts, the two sinks, and the top of every self-cascode copy
       let slack_mt1 = (supply - v(xdut.xta.s1)$at) / thermal

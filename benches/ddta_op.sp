@@ -53,22 +53,11 @@ foreach leak 1e-15 1e-18
       let bulk_p_mv = 1000 * (v(xdut.bulk_p)$at - v(vcm)$at)
       let bulk_n_mv = 1000 * (v(xdut.bulk_n)$at - v(vcm)$at)
       let supply = v(vdd)$at
-      let rail = v(xdut.vs)$at
+      set dda = xdut
+      .include $ROOT/benches/dda_slack.inc
       let vs_mv = 1000 * rail
       let vs_ut = (supply - rail) / thermal
-      let slack_m1a = (rail - v(xdut.da)$at) / thermal
-      let slack_m1b = (rail - v(xdut.db)$at) / thermal
-      let slack_mf = (supply - rail) / thermal
-      let slack_mrf = v(xdut.pf)$at / thermal
-      let slack_m3 = v(xdut.ka)$at / thermal
-      let slack_m4 = v(xdut.kb)$at / thermal
-      let slack_m11 = v(xdut.n2)$at / thermal
-      let slack_m12 = v(xdut.n1)$at / thermal
-      let slack_m15 = (supply - v(xdut.n1)$at) / thermal
-      let slack_m13 = v(w)$at / thermal
-      let slack_m16 = (supply - v(w)$at) / thermal
-      compose slacks values $&slack_m1a $&slack_m1b $&slack_mf $&slack_mrf $&slack_m3 $&slack_m4 $&slack_m11 $&slack_m12 $&slack_m15 $&slack_m13 $&slack_m16
-      let slack_ut = vecmin(slacks)
+      let slack_ut = slack_dda
     end
     echo "gmin $leak from $start"
 

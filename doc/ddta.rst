@@ -602,7 +602,7 @@ The figures are from ``signoff run signoff/ddta.toml`` of 2026-12-25 (SIGNOFF OP
      - 8.8
      - 21.5
 
-The least slack is M3 of the MI-DDA at ss (4.33 UT), as for the MI-DDA alone, and the MO-TA's least is the copy MQ into gn. The Z loop crosses over at 14.7 kHz (tt -20 C) to 20.7 kHz (ff). The step moves Z by 9.5 mV to 13.8 mV, and its deviation crosses zero once at tt -20 C and twice elsewhere (``ring_count``), with W following Z as a follower. The output conductance of DDTA1 is the largest because its output pairs are 1.029 times wider.
+The least slack is M3 of the MI-DDA at ss (4.33 UT), as for the MI-DDA alone, and the MO-TA's least is MF, the feed of ts, at tt, ff and tt 85 C (4.57 UT at tt 85 C) and the copy MQ into gn at ss and tt -20 C (4.47 UT at tt -20 C). The Z loop crosses over at 14.7 kHz (tt -20 C) to 20.7 kHz (ff). The step moves Z by 9.5 mV to 13.8 mV, and its deviation crosses zero once at tt -20 C and twice elsewhere (``ring_count``), with W following Z as a follower. The output conductance of DDTA1 is the largest because its output pairs are 1.029 times wider.
 
 Misses of the variants
 ~~~~~~~~~~~~~~~~~~~~~~

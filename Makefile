@@ -7,7 +7,7 @@ JOBS ?= $(shell nproc)
 RING_LAYOUTS = $(wildcard build/prims/*.gds)
 
 .PHONY: all layout prims test unit check-ring-lvs check-rings ring-verdicts signoff signoff-all clean \
-	sizing topology check-design netlists
+	sizing topology check-design netlists benches
 
 all: layout signoff
 
@@ -48,9 +48,16 @@ build/run/guard_rings/%.out: build/prims/%.gds
 	@mkdir -p $(@D)
 	@RING_GDS=$< RING_WORK=$(@D)/$* $(MAGIC) rules/guard_rings.tcl > $(@D)/$*.log 2>&1; echo "status $$?" > $@
 
-VARIANTS = ddta1 ddta2 ddta3 ddta4
+CELLS = midda ddta1 ddta2 ddta3 ddta4 biquad
+TESTBENCHES = $(wildcard xschem/*_tb.sch)
 
-netlists: build/xschem/midda.spice $(patsubst %,build/xschem/%.spice,$(VARIANTS))
+netlists: $(patsubst %,build/xschem/%.spice,$(CELLS))
+
+# the decks under benches/ that come from xschem testbenches, committed
+benches:
+	@for tb in $(TESTBENCHES); do \
+	    tclsh xschem/netlist.tcl -bench $$tb benches/$$(basename $$tb _tb.sch).sp || exit 1; \
+	done
 
 build/xschem/%.spice: xschem/%.sch xschem/netlist.tcl xschem/spice.tcl xschem/xschemrc $(wildcard xschem/*.sym) build/prims/.built
 	tclsh xschem/netlist.tcl $< build/prims $@

@@ -40,32 +40,12 @@ foreach leak 1e-15 1e-18
 
       * MI-DDA
       set dda = xdut.xdda
+      set dda_w = w
       .include $ROOT/benches/dda_slack.inc
 
       * MO-TA: tails, pair, feed of ts, the two sinks, and the top of every self-cascode copy
-      let slack_mt1 = (supply - v(xdut.xta.s1)$at) / thermal
-      let slack_mt2 = (supply - v(xdut.xta.s2)$at) / thermal
-      let slack_mf_ta = (supply - v(xdut.xta.ts)$at) / thermal
-      let slack_m1 = (v(xdut.xta.s1)$at - v(xdut.xta.d1)$at) / thermal
-      let slack_m2 = (v(xdut.xta.s2)$at - v(xdut.xta.d2)$at) / thermal
-      let slack_mn1 = v(xdut.xta.tg)$at / thermal
-      let slack_mn2 = v(xdut.xta.vb)$at / thermal
-      compose slacks values $&slack_mt1 $&slack_mt2 $&slack_mf_ta $&slack_m1 $&slack_m2 $&slack_mn1 $&slack_mn2
-      let slack_ta = vecmin(slacks)
-      foreach side $ta_mc
-        let value = v(xdut.xta.gp$side)$at / thermal
-        let slack_mc$side = value
-        if value < slack_ta
-          let slack_ta = value
-        end
-      end
-      foreach side $ta_q
-        let value = (v(xdut.xta.xmq$side)$at - v(xdut.xta.gn$side)$at) / thermal
-        let slack_mq$side = value
-        if value < slack_ta
-          let slack_ta = value
-        end
-      end
+      set ta = xdut.xta
+      .include $ROOT/benches/ta_slack.inc
       foreach pin $ta_out
         let value = (v(xdut.xta.xm{$pin}p)$at - v($pin)$at) / thermal
         let slack_{$pin}p = value

@@ -54,6 +54,7 @@ foreach leak 1e-15 1e-18
       let bulk_n_mv = 1000 * (v(xdut.bulk_n)$at - v(vcm)$at)
       let supply = v(vdd)$at
       set dda = xdut
+      set dda_w = w
       .include $ROOT/benches/dda_slack.inc
       let vs_mv = 1000 * rail
       let vs_ut = (supply - rail) / thermal

@@ -89,3 +89,20 @@ dict set design variants {
     ddta3 {outputs {- - +} input W trim 1.0}
     ddta4 {outputs {- + -} input YP1 trim 1.0}
 }
+
+# biquad: the four variants in the plan's connectivity (instance: pin net),
+# C1 on X and C2 on Y in equal MIM units, 44 and 48 for the trimmed C2/C1,
+# and one common-centroid mirror each for ISET and IBIAS. X, Y and Z are
+# the current input pins I1, I2 and I3.
+dict set design biquad {
+    unit_side 14.885
+    c1_units 44
+    c2_units 48
+    mirror mirror_p_11111_sc4
+    ddta {
+        XD1 {cell ddta1 YP1 V1 YP2 VCM YN1 V2 YN2 VCM W w1 OP1 I1}
+        XD2 {cell ddta2 YP1 I1 YP2 V3 YN1 V4 YN2 VCM W VO3 OP1 I2}
+        XD3 {cell ddta3 YP1 I2 YP2 V5 YN1 V6 YN2 VCM W VO2 ON1 I1 ON2 I2 OP1 I3}
+        XD4 {cell ddta4 YP1 I3 YP2 VCM YN1 VCM YN2 VCM W VO1 ON1 I3 OP1 IO1 ON2 IO2}
+    }
+}

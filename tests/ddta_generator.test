@@ -118,6 +118,58 @@ foreach name [dict keys [dict get [generator::design] variants]] {
     } {}
 }
 
+# the biquad against the plan's connectivity table, pin for pin
+proc generator::biquad_problems {} {
+    variable root
+    set design [design]
+    set files [ddta::biquad $root $design]
+    set problems {}
+    foreach file {biquad.sch biquad.sym} {
+        set path [file join $root xschem $file]
+        if {![file exists $path] || [slurp $path] ne [dict get $files $file]} {
+            lappend problems "xschem/$file differs from the generator's text"
+        }
+    }
+    set cell [spice::subckt [netlist biquad] biquad]
+    set plan {
+        XD1 {ddta1 V1 VCM V2 VCM w1 I1}
+        XD2 {ddta2 I1 V3 V4 VCM VO3 I2}
+        XD3 {ddta3 I2 V5 V6 VCM VO2 I1 I2 I3}
+        XD4 {ddta4 I3 VCM VCM VCM VO1 I3 IO1 IO2}
+    }
+    dict for {name row} $plan {
+        set card [lsearch -inline -nocase -regexp [dict get $cell cards] "^$name\\s"]
+        set words [spice::words $card]
+        set found [concat [lindex $words end] [lrange $words 4 end-3]]
+        if {$found ne $row} {
+            lappend problems "$name is {$found}, the plan has {$row}"
+        }
+    }
+    foreach {name node units} {XC1 I1 44 XC2 I2 48} {
+        set card [lsearch -inline -nocase -regexp [dict get $cell cards] "^$name\\s"]
+        if {![regexp -nocase "^$name $node VSS sky130_fd_pr__cap_mim_m3_1 .*MF=$units\\M" $card]} {
+            lappend problems "$name is '$card'"
+        }
+    }
+    return $problems
+}
+
+test generator-biquad {the biquad's xschem files are current and its netlist wires the plan's connectivity, C1 and C2} {
+    generator::biquad_problems
+} {}
+
+test generator-biquad-variant-refused {a biquad instance of a cell that is not a variant is refused} -body {
+    set design [generator::design]
+    dict set design biquad ddta XD2 cell ddta7
+    ddta::biquad $root $design
+} -returnCodes error -result {ddta: biquad: XD2 is ddta7, which is not a variant}
+
+test generator-biquad-pin-refused {a biquad instance wired to a pin its cell lacks is refused} -body {
+    set design [generator::design]
+    dict set design biquad ddta XD1 ON2 I2
+    ddta::biquad $root $design
+} -returnCodes error -result {ddta: biquad: XD1 has no pin ON2}
+
 test generator-input-refused {a variant whose MO-TA input is neither W nor YP1 is refused} -body {
     set design [generator::design]
     dict set design variants ddta2 input YN1

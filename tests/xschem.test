@@ -336,7 +336,9 @@ proc make_copy {} {
     file delete -force $dir
     file mkdir $dir/build/prims $dir/bin
     file copy [file join $root Makefile] [file join $root xschem] $dir
-    file copy [file join $root build prims $pair.spice] $dir/build/prims
+    foreach cell [list $pair mirror_p_11111_sc4] {
+        file copy [file join $root build prims $cell.spice] $dir/build/prims
+    }
     close [open $dir/build/prims/.built w]
     return $dir
 }

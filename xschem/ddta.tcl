@@ -172,7 +172,7 @@ proc ddta::symbol {pins label} {
                 "T \{$pin\} 95 [expr {$y - 4}] 0 1 0.2 0.2 \{\}"
         } else {
             lappend lines "L 7 -120 $y -100 $y \{\}" \
-                "B 5 -122.5 [expr {$y - 2.5}] -117.5 [expr {$y + 2.5}] \{name=$pin dir=in\}" \
+                "B 5 -122.5 [expr {$y - 2.5}] -117.5 [expr {$y + 2.5}] \{name=$pin dir=$kind\}" \
                 "T \{$pin\} -95 [expr {$y - 4}] 0 0 0.2 0.2 \{\}"
         }
     }
@@ -267,6 +267,62 @@ proc ddta::variant {root design name} {
     return $files
 }
 
+proc ddta::biquad_pins {} {
+    return {VDD inout VSS inout VCM in V1 in V2 in V3 in V4 in V5 in V6 in I1 inout I2 inout I3 inout
+        VO1 out VO2 out VO3 out IO1 out IO2 out ISET in IBIAS in}
+}
+
+# the biquad: four DDTAs, C1 and C2, and the ISET and IBIAS mirrors whose
+# diode is output D0 and whose copies D1 to D4 feed XD1 to XD4
+proc ddta::biquad {root design} {
+    variable note
+    set b [dict get $design biquad]
+    set pins [ddta::biquad_pins]
+    set body [ddta::pin_lines $pins -1100 -400]
+    set row 0
+    foreach {name spec} [dict get $b ddta] {
+        set cell [dict get $spec cell]
+        if {![dict exists $design variants $cell]} {
+            ddta::fail "biquad: $name is $cell, which is not a variant"
+        }
+        set index [expr {$row + 1}]
+        set nets [dict merge [dict create ISET iset$index IBIAS ibias$index] [dict remove $spec cell]]
+        set text [ddta::slurp [file join $root xschem $cell.sym]]
+        set wanted [dict keys [ddta::pin_points $text]]
+        foreach pin [dict keys $nets] {
+            if {$pin ni $wanted} {
+                ddta::fail "biquad: $name has no pin $pin"
+            }
+        }
+        set x [expr {-600 + 500 * ($row % 2)}]
+        set y [expr {-300 + 300 * ($row / 2)}]
+        lappend body "C \{$cell.sym\} $x $y 0 0 \{name=$name\}" \
+            {*}[ddta::instance_labels $text $x $y [string tolower $name] $nets]
+        incr row
+    }
+    if {$row != 4} {
+        ddta::fail "biquad: $row DDTAs, the plan has four"
+    }
+    set mirror [dict get $b mirror]
+    set text [ddta::slurp [file join $root xschem $mirror.sym]]
+    foreach name {XMS XMB} pin {ISET IBIAS} x {-600 -100} {
+        set stem [string tolower $pin]
+        set nets [dict create D0 $pin G $pin S VDD WELL VDD]
+        for {set k 1} {$k <= 4} {incr k} {
+            dict set nets D$k $stem$k
+        }
+        lappend body "C \{$mirror.sym\} $x 300 0 0 \{name=$name\}" \
+            {*}[ddta::instance_labels $text $x 300 [string tolower $name] $nets]
+    }
+    set side [dict get $b unit_side]
+    set cap [ddta::slurp [file join $::env(PDK_ROOT) sky130A libs.tech xschem sky130_fd_pr cap_mim_m3_1.sym]]
+    foreach name {XC1 XC2} node {I1 I2} units [list [dict get $b c1_units] [dict get $b c2_units]] x {400 600} {
+        lappend body "C \{sky130_fd_pr/cap_mim_m3_1.sym\} $x 300 0 0 \{name=[string range $name 1 end] model=cap_mim_m3_1 W=$side L=$side MF=$units spiceprefix=X\}" \
+            {*}[ddta::instance_labels $cap $x 300 [string tolower $name] [dict create c0 $node c1 VSS]]
+    }
+    return [dict create biquad.sch [ddta::schematic $body] biquad.sym [ddta::symbol $pins "universal biquad"]]
+}
+
 proc ddta::main {root out} {
     source [file join $root design table.tcl]
     file mkdir $out
@@ -276,6 +332,11 @@ proc ddta::main {root out} {
             puts -nonewline $channel $text
             close $channel
         }
+    }
+    dict for {file text} [ddta::biquad $root $design] {
+        set channel [open [file join $out $file] w]
+        puts -nonewline $channel $text
+        close $channel
     }
 }
 

@@ -12,6 +12,37 @@ proc slurp {path} {
 
 source [file join [file dirname [file normalize [info script]]] spice.tcl]
 
+# the top level of a testbench netlist under the title of its schematic
+proc write_bench {schematic text output} {
+    if {![regexp -line {^T \{([^\n]*?)\} } [slurp $schematic] - title] || $title eq ""} {
+        fail "$schematic has no title text"
+    }
+    set lines [list "$title, netlisted from xschem/[file tail $schematic] by xschem/netlist.tcl"]
+    set top 0
+    foreach line [split $text \n] {
+        if {[string match -nocase {\*\*.subckt *} $line]} {
+            set top 1
+            continue
+        }
+        if {[string match -nocase {\*\*.ends*} $line]} {
+            break
+        }
+        if {$top && ![string match {\*\*\*\* *} $line] && [string trim $line] ne ""} {
+            lappend lines $line
+        }
+    }
+    if {!$top || [llength $lines] < 2} {
+        fail "xschem's netlist of $schematic has no top level"
+    }
+    lappend lines .end
+    file mkdir [file dirname $output]
+    set channel [open $output.part w]
+    puts $channel [join $lines \n]
+    close $channel
+    file rename -force $output.part $output
+    puts "netlist: $output, [expr {[llength $lines] - 2}] line(s)"
+}
+
 proc subckt_ports {text name} {
     foreach card [spice::cards $text] {
         set words [spice::words $card]
@@ -22,10 +53,19 @@ proc subckt_ports {text name} {
     return -1
 }
 
-if {[llength $argv] != 3} {
-    fail "usage: tclsh netlist.tcl SCHEMATIC PRIMITIVE_DIR OUTPUT"
+# a cell is written as its .subckt with the primitives it uses; a testbench
+# as a deck of its top level alone, since signoff supplies the cells
+if {[llength $argv] == 3 && [lindex $argv 0] eq "-bench"} {
+    lassign $argv - schematic output
+    set bench 1
+    set rcfile benchrc
+} elseif {[llength $argv] == 3} {
+    lassign $argv schematic prims output
+    set bench 0
+    set rcfile xschemrc
+} else {
+    fail "usage: tclsh netlist.tcl SCHEMATIC PRIMITIVE_DIR OUTPUT, or -bench TESTBENCH OUTPUT"
 }
-lassign $argv schematic prims output
 set here [file dirname [file normalize [info script]]]
 set cell [file rootname [file tail $schematic]]
 
@@ -44,13 +84,13 @@ if {![file readable $schematic]} {
 }
 
 # xschem writes the cell as a .subckt into its own folder
-set work [file join [file dirname $output] work $cell]
+set work [file join [file dirname $here] build xschem work $cell]
 file delete -force $work
 file mkdir $work
 set raw [file join $work $cell.spice]
 set out [file join $work xschem.out]
 set log [file join $work xschem.log]
-set command [list xschem -n -s -q -x -l [file normalize $log] --rcfile [file join $here xschemrc] \
+set command [list xschem -n -s -q -x -l [file normalize $log] --rcfile [file join $here $rcfile] \
     -o [file normalize $work] -N $cell.spice [file normalize $schematic]]
 if {[auto_execok timeout] ne ""} {
     set command [linsert $command 0 timeout 300]
@@ -82,6 +122,10 @@ if {![file exists $raw] || [file size $raw] == 0} {
     fail "xschem wrote no netlist for $schematic"
 }
 set text [slurp $raw]
+if {$bench} {
+    write_bench $schematic $text $output
+    exit 0
+}
 if {[subckt_ports $text $cell] eq -1} {
     fail "xschem's netlist of $schematic has no .subckt $cell"
 }

@@ -1,0 +1,23 @@
+* each level of V1 from its operating point (as in the op bench), kicked by 1 mV for 1 ms and held
+* for 20 s; benches/biquad.tcl dc reads the points
+optran 0 0 0 10m 60 0
+
+foreach leak 1e-15 1e-18
+  option gmin=$leak
+  foreach level -10m 0 10m
+    alter @v1[dc] = $level
+    tran 1m 20 0 20m
+    if $sim_status ne 0
+      echo "Error: the transient at V1 = VCM + $level failed, so no figure of this corner"
+      quit 1
+    end
+    meas tran dc_op find v(vo2) at = 0
+    meas tran dc_vcm find v(vcm) at = 0
+    meas tran dc_held find v(vo2) at = 100m
+    meas tran dc_end find v(vo2) at = 20
+    meas tran dc_low min v(vo2) from = 15 to = 20
+    meas tran dc_high max v(vo2) from = 15 to = 20
+    let drift = dc_high - dc_low
+    echo "dc_point $leak $level $&dc_vcm $&dc_op $&dc_held $&dc_end $&drift"
+  end
+end

@@ -26,25 +26,25 @@ Findings of the plan's reviews
      - high
      - Outputs with L = 1 um measure 4.4 nS each, and X and Y carry two each, so the LP DC gain is -3.4 dB and Q 0.71. Even L = 8 um leaves -0.92 dB to -1.23 dB and Q near 0.85, and about 6 of 40 samples fall below 0.8 Q.
      - 0.5 nS at most per output with long self-cascode bottom devices, and the sizing script trims gm1/gm3 and C2/C1 against gX and gY.
-     - The ``output_conductance_ddta1`` to ``_ddta4`` rows of ``signoff/ddta.toml`` (``benches/cell_gm.inc``) and the hand check of ``tests/mota.test`` against a DC sweep. The lp_dc_gain and mc_q rows are not built: ``tests:finding2_output_conductance``.
+     - The ``output_conductance_ddta1`` to ``_ddta4`` rows of ``signoff/ddta.toml`` (``benches/cell_gm.inc``) and the hand check of ``tests/mota.test`` against a DC sweep. The biquad's ``lp_dc_gain`` row on the schematic reads 0.095 dB at tt, 0.040 dB at ff and tt 85 C and 0.717 dB at ss (dc bench, ``signoff sim signoff/biquad.toml dc`` of 2026-12-25), and misses at tt -20 C on the bulk nodes' spread (finding 10). The mc_q row is not built: ``tests:finding2_output_conductance``.
    * - 3
      - A DC sweep cannot see m1 above 1.
      - high
      - With M9 and M10 at 12/3, m1 is 1.5. The DC solution stays at the unstable balanced point and reads a gain of 1.005, while a transient diverges within 2 ms, so the m1_over_one_gain fault would pass.
      - The LP DC gain comes from a settled transient that starts at the operating point, and a latched amplifier prints a failing figure. THD refers harmonics to the expected fundamental when the measured one is smaller.
-     - The sizing script refuses m1 or m2 of 1 or more (tests ``eq4-m1-one``, ``eq4-m2-one``, ``ddta-latch``). The dc bench and the faults m1_over_one_gain and m1_over_one_thd are not built: ``tests:finding3_m1_latch``.
+     - The sizing script refuses m1 or m2 of 1 or more (tests ``eq4-m1-one``, ``eq4-m2-one``, ``ddta-latch``). The biquad's dc bench starts a transient at each operating point, kicks V1 by 1 mV and reads a point that moves more than 5 mV from its transient (test ``dc-latched-hold``), and the fault m1_over_one_gain of ``signoff/biquad.toml`` widens M9 and M10 to m1 = 1.5 against ``spec:lp_dc_gain``. The fault m1_over_one_thd is not built: ``tests:finding3_m1_latch``.
    * - 4
      - ISET of 6 nA puts f0 above 240 Hz.
      - medium
      - With the bulk forward-biased, gmb/ID is 8.2 to 8.8 /V rather than 6 /V, so f0 at tt is 236 Hz to 281 Hz against the 160 Hz to 240 Hz row.
      - The sizing script sets ISET from the simulated tt gm.
-     - ``make sizing`` sets ISET to 6.0007 nA for a predicted 199.99 Hz at tt from the MO-TA's simulated gm (test ``predictions-f0-tt``). The measured f0 stays pending as ``biquad:spec:f0_nominal``.
+     - ``make sizing`` sets ISET to 6.0007 nA for a predicted 199.99 Hz at tt from the MO-TA's simulated gm (test ``predictions-f0-tt``). The biquad's ac bench reads 187.0 Hz at tt on the schematic, and f0 over the prediction of each corner is 0.919 to 0.947 (``f0_nominal`` and ``f0_prediction``, ``signoff sim signoff/biquad.toml ac`` of 2026-12-25).
    * - 5
      - A 4 UT headroom check fails a correct design.
      - medium
      - Self-cascode bottom devices sit in triode by design, at 11 mV (nfet) and 15 mV (pfet).
      - 4 UT applies only to devices that must saturate, and the op bench prints the slack of each stack.
-     - The op bench of ``signoff/ddta.toml`` prints the VDS over UT of each MI-DDA device that must saturate and holds the least to 4 UT (``saturation_slack``). On the schematic it reads 3.70 UT at tt 85 C (M15) and stands in ``signoff/pending``. The DDTA variants' op benches hold the MI-DDA's devices with the MO-TA's tails, pair, sinks, copies and self-cascode tops to 4 UT, the bottoms exempt (``saturation_slack_ddta1`` to ``_ddta4``, 4.33 UT at worst). The biquad's op bench is not built: ``tests:finding5_headroom``.
+     - The op bench of ``signoff/ddta.toml`` prints the VDS over UT of each MI-DDA device that must saturate and holds the least to 4 UT (``saturation_slack``). On the schematic it reads 3.70 UT at tt 85 C (M15) and stands in ``signoff/pending``. The DDTA variants' op benches hold the MI-DDA's devices with the MO-TA's tails, pair, sinks, copies and self-cascode tops to 4 UT, the bottoms exempt (``saturation_slack_ddta1`` to ``_ddta4``, 4.33 UT at worst). The biquad's op bench prints the same slacks for each of its four DDTAs, the tops of the output pairs and of the ISET and IBIAS copies, and their least, ``slack_ut``: 4.99 UT at tt, 4.35 UT at ss, 5.13 UT at ff, 4.49 UT at tt -20 C and 4.58 UT at tt 85 C (``signoff sim signoff/biquad.toml op`` of 2026-12-25).
    * - 6
      - The guard-ring script passes an empty or nested layout.
      - medium
@@ -56,7 +56,7 @@ Findings of the plan's reviews
      - medium
      - Halving C2 moves the -3 dB point by 8 %, inside the 30 % window, while the natural frequency moves by 1.41 to 1.51 times.
      - f0 is read where the LP phase crosses -90 degrees, and Q is the LP gain there over the DC gain.
-     - The sizing script predicts f0 and Q in those terms, held to an ideal simulation (test ``loss-model-simulated``). The ac bench and the fault c2_half_f0 are not built: ``tests:finding7_f0_phase``.
+     - The sizing script predicts f0 and Q in those terms, held to an ideal simulation (test ``loss-model-simulated``). The biquad's ac bench reads f0 where the LP phase at VO2 crosses -90 degrees and Q as the gain there over the gain at 0.1 Hz, held to a series RLC deck of f0 = 200 Hz and Q = 1.5 (``tests/biquad.test``). The fault c2_half_f0 is not built: ``tests:finding7_f0_phase``.
    * - 8
      - CI has no margin on two cores.
      - medium
@@ -127,7 +127,7 @@ A second reading of the plan and the specification, in which nothing was simulat
    * - dc bench reads the capacitor ratio
      - At -20 C the bulk of a divider is fed through R_MOS of 21.9 TOhm each (``rmos`` bench, tt -20 C, extracted) against 1.5 pF of C_B, so its time constant is about 12 s. A 40 ms step only sees the equal C_B units. The case estimates that an R_MOS conducting 30 % less on one input moves the settled LP gain to -2.8 dB, which such a step reads within 0.5 dB of 0 dB. On the extracted three-input pfet pair a 10 mV step on one input gives a bulk gain after 40 ms of 0.250 at tt, 0.296 at ss and 0.302 at -20 C, while the settled gain is 0.142 at tt, 0.0308 to 0.0382 at ss and 0.173 to 0.233 at -20 C (``settling`` and ``divider`` benches, ``signoff sim signoff/primitives.toml divider settling`` of 2026-12-25). The settled gains at ss and -20 C span two gmin settings and two starting points. Only ff and 85 C settle within 40 ms.
      - The dc bench holds each step until the bulk nodes and VO2 have settled at that corner and fails while VO2 still drifts at the end. The DC gain under mismatch is taken the same way.
-     - ``tests:review2_dc_settling`` (dc bench not built)
+     - The biquad's dc bench holds each point of V1 for 20 s after a 1 mV kick and reads -200 dB when VO2 drifts more than 0.1 mV over the last 5 s (``benches/biquad.tcl dc``, test ``dc-figures``). It reads 0.095 dB at tt and misses at tt -20 C, where the points and holds spread from -2.16 dB to 1.05 dB (``biquad:spec:lp_dc_gain/schematic``). The DC gain under mismatch comes with the mc bench.
    * - loop around node Z
      - Z carries only about 0.5 pF, and DDTA4 closes a loop from Z through its MI-DDA and ON1. At ISET sqrt(10) gm4 is 79 nS, so gm4/C_Z is 158 krad/s, and a second stage of 40 nA into 10 pF on VO1 (100 krad/s) oscillates while the DDA's own phase margin row passes. VO2 stays clean, and the tune and cm benches are AC only.
      - As finding 13: DDTA4's MI-DDA is biased faster, C_Z stays at 0.67 pF or less, and the DDTA configuration gets a phase margin row for the Z loop at ISET sqrt(10) with 10 pF on VO1, with a transient that checks VO1.
@@ -223,3 +223,27 @@ Findings of the DDTA variants
      - Listed as a miss. The biquad's tuning_span row asks for 5.
      - ``gm_span_ddta1`` to ``_ddta4`` (``ddta:spec:gm_span_ddtaN/schematic``)
 
+Findings of the biquad
+----------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - #
+     - finding
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - 25
+     - Newton finds no operating point of the whole biquad at ss and tt -20 C.
+     - high
+     - Direct Newton, dynamic and true gmin stepping and source stepping ran for 16 minutes at ss and tt -20 C without a solution, and fail within 6 s with the iteration limits at 100. Four DDTAs without the biquad's loops fail the same way. At tt gmin stepping takes 33 s. A 0 V input source whose branch current is a femtoampere never meets abstol of 1e-18 A, which alone takes the tt operating point from 7 s to 27 s (probe decks, 2026-12-25).
+     - The biquad benches take ngspice's transient op, 60 s in 10 ms steps with the supplies on. At tt it gives the gmin-stepped VO2 within 6 uV, and at ss and tt -20 C the 60 s point reads VO2 within 0.01 mV of a 300 s one. Each input source carries a 1 MOhm load.
+     - ``benches/biquad_*.inc``, doc/biquad.rst
+   * - 26
+     - Q is about 30 % above the design Q.
+     - medium
+     - The ac bench reads Q of 1.295 at tt and 1.29 to 1.36 over the corners against the sizing script's 1.00, the BS notch at f0 is 13 dB deep, and the HP phase at f0 is 97 degrees where the LP's is -90 (``signoff sim signoff/biquad.toml ac`` of 2026-12-25).
+     - Not fixed. The excess phase of the two integrator paths at f0 (the MI-DDAs with 10 pF on each output, and the pole at Z) is not yet separated, and the sizing script does not model it.
+     - ``tests:biquad_q``

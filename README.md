@@ -11,7 +11,8 @@ Every layout and netlist is generated from the sources in this repository. Nothi
 | `make` | builds every layout and netlist from source and runs `signoff run` on the primitive sweep |
 | `make test` | runs the project's own tests (tcltest, the design files' check, the ring LVS stand-in, the guard-ring rule), then `signoff run` on every configuration in `signoff/`; a failed tcltest case that stands as a `tests:NAME` row of `signoff/pending` is printed as a listed miss and does not fail the run |
 | `make layout` | builds layouts and netlists only, without sign-off |
-| `make netlists` | xschem in batch mode writes `build/xschem/midda.spice` from `xschem/midda.sch` and `build/xschem/ddta1.spice` to `ddta4.spice` from the DDTA variants, with the pair primitive's subcircuit appended |
+| `make netlists` | xschem in batch mode writes `build/xschem/midda.spice` from `xschem/midda.sch`, `build/xschem/ddta1.spice` to `ddta4.spice` from the DDTA variants and `build/xschem/biquad.spice` from the biquad, with the primitives' subcircuits appended |
+| `make benches` | netlists the biquad testbenches `xschem/biquad_*_tb.sch` into the committed decks `benches/biquad_*.sp` (`tests/biquad.test` holds them current) |
 | `make check-ring-lvs` | Magic extraction of every guard-ring cell against its subcircuit |
 | `make check-rings` | the guard-ring rule (`rules/guard_rings.tcl`) on the GDS of every built layout |
 | `make sizing` | the sizing script: operating points of the MI-DDA and the MO-TA schematics at every corner, ISET, trims and per-corner predictions into `design/predictions.csv` |
@@ -31,11 +32,11 @@ The limits in `signoff/*.limits.toml` and the pending list are copies of the pro
 | path | contents |
 | --- | --- |
 | `prims/` | Tcl procs of the primitives, their sweep table and the build script |
-| `benches/` | ngspice decks of the sign-off benches (`bdpair_*`, `rmos_*` for the primitives, `ddta_*` for the MI-DDA, `ddta1_*` to `ddta4_*` for the DDTA variants with the control parts they include, `cell_op.inc` and `cell_gm.inc`), the hold and two-step rule they include (`hold.inc`, `decide.inc`) and their post scripts (`ddta.tcl`, `thd.tcl`) |
+| `benches/` | ngspice decks of the sign-off benches (`bdpair_*`, `rmos_*` for the primitives, `ddta_*` for the MI-DDA, `ddta1_*` to `ddta4_*` for the DDTA variants with the control parts they include, `cell_op.inc` and `cell_gm.inc`, `biquad_*` for the biquad, netlisted from xschem, with their control parts `biquad_*.inc`), the slack lists, hold and two-step rule they include (`dda_slack.inc`, `ta_slack.inc`, `hold.inc`, `decide.inc`) and their post scripts (`ddta.tcl`, `thd.tcl`, `biquad.tcl`) |
 | `rules/` | layout check scripts run under Magic |
 | `signoff/` | configurations, locked limits, pending list |
 | `tests/` | tcltest suites, `cases/` (own inputs), `fixtures/` (taken from elsewhere), `faults/` (planted faults) |
 | `doc/` | reference manual |
 | `design/` | design table, sizing script, topology study and their generated results |
-| `xschem/` | the MI-DDA schematic and symbol, the MO-TA and DDTA variants (`mota1` to `mota4`, `ddta1` to `ddta4`, written by `xschem/ddta.tcl` from `design/table.tcl`), the pair primitive's symbol, `xschemrc` and the netlist script |
-| `layout/`, `speccheck/`, `models/`, `lef/` | the DDTA layout, biquad and detector, still to come |
+| `xschem/` | the MI-DDA schematic and symbol, the MO-TA and DDTA variants (`mota1` to `mota4`, `ddta1` to `ddta4`) and the biquad, all written by `xschem/ddta.tcl` from `design/table.tcl`, the biquad testbenches, the pair and mirror primitives' symbols, `xschemrc`, `benchrc` and the netlist script |
+| `layout/`, `speccheck/`, `models/`, `lef/` | the DDTA and biquad layouts and the detector, still to come |

@@ -182,7 +182,7 @@ Schematic figures from ``signoff sim signoff/biquad.toml BENCH --schematic --cor
      - -1 dB to 1 dB
      - 0.095
      - 0.717 (-0.363 to 0.717)
-     - see signoff run
+     - 0.040
      - -2.160 (-2.160 to 1.054), miss
      - 0.040
    * - f0_prediction
@@ -205,7 +205,7 @@ Schematic figures from ``signoff sim signoff/biquad.toml BENCH --schematic --cor
      - 6.16
      - 6.76
      - 5.49
-     - see signoff run
+     - not measured
    * - Q (no row; design Q 1)
      -
      - 1.295
@@ -222,6 +222,8 @@ Schematic figures from ``signoff sim signoff/biquad.toml BENCH --schematic --cor
      - +0.36 dB
 
 At 0.45 V (stretch rows) the supply current is 475 nA to 603 nA and f0_prediction 0.894 to 0.938. lp_dc_gain at 0.45 V holds at tt, ss and tt 85 C and reads -200 dB at tt -20 C, where one hold still drifts by 0.29 mV over its last 5 s.
+
+The tune bench at tt 85 C measured the low end but had not finished the transient op at ISET sqrt(10) after 25 minutes. A plain transient from a 1 ms supply ramp at that setting settles within 2 s, with VO1, VO2 and Z flat within 1 uV over the last 0.5 s, so the circuit does not ring there and the stall is in the fixed-step transient op.
 
 The DC gain at tt -20 C is ill-conditioned as the hazard on bulk nodes says. With gmin 1e-15 the operating point at VCM + 10 mV reads VO2 2.2 mV low, and 20 s of hold move the VCM - 10 mV point by 2.1 mV, while the gmin 1e-18 points give 0.78 dB and 1.05 dB. The row stands in ``signoff/pending`` with this spread.
 

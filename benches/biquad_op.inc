@@ -25,7 +25,6 @@ foreach leak 1e-15 1e-18
   foreach k 1 2 3 4
     set dda = xdut.xd{$k}.xdda
     set ta = xdut.xd{$k}.xta
-    set dda_w = vo{$k}
     set ta_q = ( 1 2 )
     if $k = 1
       set dda_w = xdut.w1

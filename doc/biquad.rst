@@ -202,10 +202,10 @@ Schematic figures from ``signoff sim signoff/biquad.toml BENCH --schematic --cor
    * - tuning_span
      - 5 at least
      - 6.90
-     - 6.16
+     - 6.15
      - 6.76
-     - 5.49
-     - not measured
+     - 5.48
+     - 6.46
    * - Q (no row; design Q 1)
      -
      - 1.295
@@ -223,7 +223,7 @@ Schematic figures from ``signoff sim signoff/biquad.toml BENCH --schematic --cor
 
 At 0.45 V (stretch rows) the supply current is 475 nA to 603 nA and f0_prediction 0.894 to 0.938. lp_dc_gain at 0.45 V holds at tt, ss and tt 85 C and reads -200 dB at tt -20 C, where one hold still drifts by 0.29 mV over its last 5 s.
 
-The tune bench at tt 85 C measured the low end but had not finished the transient op at ISET sqrt(10) after 25 minutes. A plain transient from a 1 ms supply ramp at that setting settles within 2 s, with VO1, VO2 and Z flat within 1 uV over the last 0.5 s, so the circuit does not ring there and the stall is in the fixed-step transient op.
+The tune bench runs its transient ops at reltol 1e-3. At reltol 1e-4 the transient op at ISET sqrt(10) and tt 85 C creeps in steps of about 2 ms, as the nodes jitter by 0.3 uV, and took 1161 s alone (23.8 minutes for the bench); at 1e-3 the bench takes about 1 minute and gives the same f0 at both ends within 0.001 Hz. At tt, ss and tt -20 C the span moves by 0.01 % to 0.2 % between the two settings. The tuning_span figures above are from ``signoff sim signoff/biquad.toml tune --schematic`` at reltol 1e-3 (2026-12-25, after commit f981217).
 
 The DC gain at tt -20 C is ill-conditioned as the hazard on bulk nodes says. With gmin 1e-15 the operating point at VCM + 10 mV reads VO2 2.2 mV low, and 20 s of hold move the VCM - 10 mV point by 2.1 mV, while the gmin 1e-18 points give 0.78 dB and 1.05 dB. The row stands in ``signoff/pending`` with this spread.
 

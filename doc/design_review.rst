@@ -239,7 +239,7 @@ Findings of the biquad
      - Newton finds no operating point of the whole biquad at ss and tt -20 C.
      - high
      - Direct Newton, dynamic and true gmin stepping and source stepping ran for 16 minutes at ss and tt -20 C without a solution, and fail within 6 s with the iteration limits at 100. Four DDTAs without the biquad's loops fail the same way. At tt gmin stepping takes 33 s. A 0 V input source whose branch current is a femtoampere never meets abstol of 1e-18 A, which alone takes the tt operating point from 7 s to 27 s (probe decks, 2026-12-25).
-     - The biquad benches take ngspice's transient op, 60 s in 10 ms steps with the supplies on. At tt it gives the gmin-stepped VO2 within 6 uV, and at ss and tt -20 C the 60 s point reads VO2 within 0.01 mV of a 300 s one. Each input source carries a 1 MOhm load.
+     - The biquad benches take ngspice's transient op, 60 s in 10 ms steps with the supplies on. At tt it gives the gmin-stepped VO2 within 6 uV, and at ss and tt -20 C the 60 s point reads VO2 within 0.01 mV of a 300 s one. Each input source carries a 1 MOhm load. The tune bench's transient ops run at reltol 1e-3: at 1e-4 the one at ISET sqrt(10) and tt 85 C creeps in 2 ms steps for 19 minutes, and at 1e-3 it takes 1 minute with f0 within 0.2 % at tt, ss, tt -20 C and tt 85 C.
      - ``benches/biquad_*.inc``, doc/biquad.rst
    * - 26
      - Q is about 30 % above the design Q.

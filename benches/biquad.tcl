@@ -26,6 +26,8 @@ namespace eval biquad {
     variable dc_span 100.0
     variable grid_tolerance 1e-9
     variable capacitance 20e-12
+    # VO2 swing from 40 ms to 50 ms that marks an oscillating filter
+    variable ring_limit 0.01
 }
 
 proc biquad::number {text} {
@@ -515,18 +517,47 @@ proc biquad::worse_step {low middle high} {
     return $worst
 }
 
+# VO2's swing after the supplies come on, from the one dc_ring line
+proc biquad::dc_ring {text} {
+    set swings {}
+    foreach line [split $text \n] {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[lindex $fields 0] ne "dc_ring"} {
+            continue
+        }
+        set fields [lrange $fields 1 end]
+        if {[llength $fields] != 1 || ![biquad::number [lindex $fields 0]] || [lindex $fields 0] < 0} {
+            error "garbled dc_ring line: \"[string trim $line]\""
+        }
+        lappend swings [lindex $fields 0]
+    }
+    if {[llength $swings] != 1} {
+        error "[llength $swings] dc_ring lines, where one was expected"
+    }
+    return [lindex $swings 0]
+}
+
 # lp_dc_gain_db of each gmin from the operating points and from the ends of the holds, and the DC
 # level of VO2 at V1 = VCM; a point that moved more than 5 mV in 100 ms reads its held value, and
-# a hold whose last quarter drifts more than 0.1 mV reads -200 dB
+# a hold whose last quarter drifts more than 0.1 mV reads -200 dB; a filter whose VO2 swings by
+# more than 10 mV from 40 ms to 50 ms oscillates, and reads -200 dB with no operating point
 proc biquad::dc {folder} {
     set log [file join $folder run.log]
     if {![file readable $log]} {
         error "no run.log in $folder"
     }
     set channel [open $log]
-    set points [biquad::dc_points [read $channel]]
+    set text [read $channel]
     close $channel
-    set figures {}
+    set swing [biquad::dc_ring $text]
+    set figures [list vo2_swing_mv [expr {1000.0 * $swing}]]
+    if {$swing > $biquad::ring_limit} {
+        if {[regexp -line {^\s*dc_point } $text]} {
+            error "dc_point lines after a swing of [expr {1000.0 * $swing}] mV"
+        }
+        return [concat $figures lp_dc_gain_db -200.0]
+    }
+    set points [biquad::dc_points $text]
     set settings {}
     foreach point $points {
         if {[lindex $point 0] ni $settings} {

@@ -144,8 +144,8 @@ The operating point is found by ngspice's transient op (``optran 0 0 0 10m 60 0`
      - the operating point at gmin 1e-15 and 1e-18
      - supply_current_na, slack_ut (least of every device that must saturate, self-cascode bottoms exempt), vo2_mv, bulk levels and slacks of each DDTA, slack of the output pairs and of the ISET and IBIAS copies
    * - dc
-     - V1 at VCM - 10 mV, VCM and VCM + 10 mV, each from its operating point at both gmin settings, kicked by 1 mV for 1 ms and held for 20 s (TMAX 20 ms). ``benches/biquad.tcl dc`` reads the gain of each step from VCM and prints the one further from 0 dB, from the operating points (a point that moves more than 5 mV in 100 ms reads its held value) and from the ends of the holds (a hold whose last 5 s drift more than 0.1 mV reads -200 dB)
-     - lp_dc_gain_db (four values), vo2_dc_mv
+     - first 50 ms from the supplies on (uic, TMAX 0.1 ms): a swing of VO2 above 10 mV from 40 ms to 50 ms marks an oscillating filter, which reads -200 dB with no operating point sought. Then V1 at VCM - 10 mV, VCM and VCM + 10 mV, each from its operating point at both gmin settings, kicked by 1 mV for 1 ms and held for 20 s (TMAX 20 ms). ``benches/biquad.tcl dc`` reads the gain of each step from VCM and prints the one further from 0 dB, from the operating points (a point that moves more than 5 mV in 100 ms reads its held value) and from the ends of the holds (a hold whose last 5 s drift more than 0.1 mV reads -200 dB)
+     - vo2_swing_mv, lp_dc_gain_db (four values), vo2_dc_mv
    * - ac
      - one AC run from 0.1 Hz to 100 kHz (50 points a decade) for each of V1, V3, V4 and V5; the functions are their sums, which AC analysis gives exactly
      - f0_hz (LP phase at VO2 crossing -90 degrees), q (LP gain at f0 over the gain at 0.1 Hz), f0_ratio and q_ratio (over ``design/predictions.csv`` of the same corner and supply), the gain of each function at f0/10, f0 and 10 f0, f0 and DC gain of the LP at VO1 and VO3
@@ -275,9 +275,9 @@ The ideal model reaches the measured Q by unequal gm2 and gm3, while the circuit
 Faults
 ------
 
-``tests/faults/m1_over_one_gain.patch`` widens M9 and M10 of the MI-DDA, and so of every DDTA, from 6 um to 18 um, which makes m1 = 1.5. It is a ``[[fault]]`` of ``signoff/biquad.toml`` that must fail ``spec:lp_dc_gain``.
+``tests/faults/m1_over_one_gain.patch`` widens M9 and M10 of the MI-DDA, and so of every DDTA, from 6 um to 18 um, which makes m1 = 1.5. It is a ``[[fault]]`` of ``signoff/biquad.toml`` that must fail ``spec:lp_dc_gain``. The patched biquad oscillates near 1.8 kHz: from 40 ms to 50 ms after the supplies come on VO2 swings by 0.298 V at ff, 0.281 V at ss, 0.281 V at tt, 0.264 V at tt -20 C and 0.332 V at tt 85 C, and the dc bench prints -200 dB at each corner in about 2 minutes. The design swings by 0.1 uV to 23 uV over the same window at the five corners and both supplies. signoff does not count the catch yet, because the clean schematic misses ``lp_dc_gain`` at tt -20 C too, and the fault stands in ``signoff/pending`` (``signoff run signoff/biquad.toml --only faults`` of 2026-12-25).
 
 Tests
 -----
 
-``tests/biquad.test`` holds the post script (``benches/biquad.tcl``) to a series RLC deck of f0 = 200 Hz and Q = 1.5 (f0 within 0.5 %, Q within 1 %), to made-up responses for the superposition signs, the CM high-pass error and the tuning span in both orders, to the prediction lookup of a corner and a supply that the file lacks, to garbled, missing, cut and mismatched data, and to the worse of the two DC steps in both orders. It also netlists every testbench and compares the deck with the committed one. ``tests/ddta_generator.test`` holds the biquad's schematic and symbol to the generator and its netlist to the connectivity table above.
+``tests/biquad.test`` holds the post script (``benches/biquad.tcl``) to a series RLC deck of f0 = 200 Hz and Q = 1.5 (f0 within 0.5 %, Q within 1 %), to made-up responses for the superposition signs, the CM high-pass error and the tuning span in both orders, to the prediction lookup of a corner and a supply that the file lacks, to garbled, missing, cut and mismatched data, to the worse of the two DC steps in both orders, and to the oscillation check just above and just below its 10 mV swing, with a missing or garbled swing line and points after a swing that fail. It also netlists every testbench and compares the deck with the committed one. ``tests/ddta_generator.test`` holds the biquad's schematic and symbol to the generator and its netlist to the connectivity table above.

@@ -32,7 +32,7 @@ Findings of the plan's reviews
      - high
      - With M9 and M10 at 12/3, m1 is 1.5. The DC solution stays at the unstable balanced point and reads a gain of 1.005, while a transient diverges within 2 ms, so the m1_over_one_gain fault would pass.
      - The LP DC gain comes from a settled transient that starts at the operating point, and a latched amplifier prints a failing figure. THD refers harmonics to the expected fundamental when the measured one is smaller.
-     - The sizing script refuses m1 or m2 of 1 or more (tests ``eq4-m1-one``, ``eq4-m2-one``, ``ddta-latch``). The biquad's dc bench starts a transient at each operating point, kicks V1 by 1 mV and reads a point that moves more than 5 mV from its transient (test ``dc-latched-hold``), and the fault m1_over_one_gain of ``signoff/biquad.toml`` widens M9 and M10 to m1 = 1.5 against ``spec:lp_dc_gain``. The fault m1_over_one_thd is not built: ``tests:finding3_m1_latch``.
+     - The sizing script refuses m1 or m2 of 1 or more (tests ``eq4-m1-one``, ``eq4-m2-one``, ``ddta-latch``). The biquad's dc bench starts a transient at each operating point, kicks V1 by 1 mV and reads a point that moves more than 5 mV from its transient (test ``dc-latched-hold``), and the fault m1_over_one_gain of ``signoff/biquad.toml`` widens M9 and M10 to m1 = 1.5 against ``spec:lp_dc_gain``. That copy does not latch in the biquad but oscillates near 1.8 kHz, with VO2 swinging by 0.26 V to 0.33 V at all five corners, and its transient op crept for over 8 minutes without a point. The dc bench therefore first runs 50 ms from the supplies on and reads a swing of VO2 above 10 mV from 40 ms to 50 ms as -200 dB without seeking an operating point (tests ``dc-ring-past``, ``dc-ring-within``); the design reads 0.1 uV to 23 uV there. signoff judges no catch while the clean schematic misses ``lp_dc_gain`` at tt -20 C (``biquad:faults:m1_over_one_gain``, ``signoff run signoff/biquad.toml --only faults`` of 2026-12-25). The fault m1_over_one_thd is not built: ``tests:finding3_m1_latch``.
    * - 4
      - ISET of 6 nA puts f0 above 240 Hz.
      - medium

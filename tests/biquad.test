@@ -477,13 +477,15 @@ test dc-worse-latched {a step that does not rise reads -200 dB} {
     biquad::worse_step {-0.01 0.010} {0 0.010} {0.01 0.010}
 } -200.0
 
-proc dc_log {dir lines} {
+proc dc_log {dir lines {ring 1.1e-05}} {
+    if {$ring ne ""} {
+        set lines [linsert $lines 0 "dc_ring $ring"]
+    }
     write_file [file join $dir run.log] [join $lines \n]\n
 }
 
-test dc-figures {each gmin gives the gain from the operating points and from the holds, and VO2 at VCM} -body {
-    set dir [makeDirectory dc_good]
-    dc_log $dir {
+proc dc_good_points {} {
+    return {
         "dc_point 1e-15 -10m 0.25 0.240 0.240 0.2402 1e-6"
         "dc_point 1e-15 0 0.25 0.250 0.250 0.2501 1e-6"
         "dc_point 1e-15 10m 0.25 0.2595 0.2595 0.2600 1e-6"
@@ -491,12 +493,17 @@ test dc-figures {each gmin gives the gain from the operating points and from the
         "dc_point 1e-18 0 0.25 0.250 0.250 0.250 3e-4"
         "dc_point 1e-18 10m 0.25 0.260 0.260 0.260 1e-6"
     }
+}
+
+test dc-figures {each gmin gives the gain from the operating points and from the holds, and VO2 at VCM} -body {
+    set dir [makeDirectory dc_good]
+    dc_log $dir [dc_good_points]
     lmap value [biquad::dc $dir] {
         if {[string is double $value]} {format %.4f $value} else {set value}
     }
 } -cleanup {
     removeDirectory dc_good
-} -result {lp_dc_gain_db -0.4455 lp_dc_gain_db -0.0873 vo2_dc_mv 0.0000 lp_dc_gain_db 0.0000 lp_dc_gain_db -200.0000 vo2_dc_mv 0.0000}
+} -result {vo2_swing_mv 0.0110 lp_dc_gain_db -0.4455 lp_dc_gain_db -0.0873 vo2_dc_mv 0.0000 lp_dc_gain_db 0.0000 lp_dc_gain_db -200.0000 vo2_dc_mv 0.0000}
 
 test dc-latched-hold {a point that moves more than 5 mV in 100 ms reads its held value} -body {
     set dir [makeDirectory dc_latched]
@@ -505,7 +512,7 @@ test dc-latched-hold {a point that moves more than 5 mV in 100 ms reads its held
         "dc_point 1e-15 0 0.25 0.250 0.001 0.001 1e-6"
         "dc_point 1e-15 10m 0.25 0.260 0.001 0.001 1e-6"
     }
-    lrange [biquad::dc $dir] 0 3
+    lrange [biquad::dc $dir] 2 5
 } -cleanup {
     removeDirectory dc_latched
 } -result {lp_dc_gain_db -200.0 lp_dc_gain_db -200.0}
@@ -525,6 +532,50 @@ test dc-missing-level {a gmin with two levels fails} -body {
 } -cleanup {
     removeDirectory dc_short
 } -match glob -result {1 {} {*2 levels at gmin 1e-15*}}
+
+test dc-ring-past {a swing just above 10 mV reads -200 dB with no operating point} -body {
+    set dir [makeDirectory dc_ring_past]
+    dc_log $dir {} 0.0101
+    lmap value [biquad::dc $dir] {
+        if {[string is double $value]} {format %.4f $value} else {set value}
+    }
+} -cleanup {
+    removeDirectory dc_ring_past
+} -result {vo2_swing_mv 10.1000 lp_dc_gain_db -200.0000}
+
+test dc-ring-within {a swing just below 10 mV reads the points} -body {
+    set dir [makeDirectory dc_ring_within]
+    dc_log $dir [dc_good_points] 0.0099
+    lmap value [lrange [biquad::dc $dir] 0 3] {
+        if {[string is double $value]} {format %.4f $value} else {set value}
+    }
+} -cleanup {
+    removeDirectory dc_ring_within
+} -result {vo2_swing_mv 9.9000 lp_dc_gain_db -0.4455}
+
+test dc-ring-missing {a log without its dc_ring line fails} -body {
+    set dir [makeDirectory dc_ring_missing]
+    dc_log $dir [dc_good_points] ""
+    post dc $dir
+} -cleanup {
+    removeDirectory dc_ring_missing
+} -match glob -result {1 {} {*0 dc_ring lines*}}
+
+test dc-ring-garbled {a garbled dc_ring value fails} -body {
+    set dir [makeDirectory dc_ring_garbled]
+    dc_log $dir [dc_good_points] nan
+    post dc $dir
+} -cleanup {
+    removeDirectory dc_ring_garbled
+} -match glob -result {1 {} {*garbled dc_ring line*}}
+
+test dc-ring-points {points after a swing above the limit fail} -body {
+    set dir [makeDirectory dc_ring_points]
+    dc_log $dir [dc_good_points] 0.3
+    post dc $dir
+} -cleanup {
+    removeDirectory dc_ring_points
+} -match glob -result {1 {} {*dc_point lines after a swing*}}
 
 test dc-no-log {a run without its log fails} -body {
     set dir [makeDirectory dc_none]

@@ -227,7 +227,7 @@ The tune bench runs its transient ops at reltol 1e-3. At reltol 1e-4 the transie
 
 The DC gain at tt -20 C is ill-conditioned as the hazard on bulk nodes says. With gmin 1e-15 the operating point at VCM + 10 mV reads VO2 2.2 mV low, and 20 s of hold move the VCM - 10 mV point by 2.1 mV, while the gmin 1e-18 points give 0.78 dB and 1.05 dB. The row stands in ``signoff/pending`` with this spread.
 
-Q is 1.29 to 1.36 at every corner against the design Q of 1, and the BS notch at f0 is only 13 dB deep. The LP phase at VO2 is -90 degrees at f0 while the HP phase there is +97 degrees, so the two paths carry about 7 degrees of excess phase that the sizing script does not model. The cause (the MI-DDAs' closed-loop phase at f0 with 10 pF on each output, and the Z pole) is not yet separated. It stands as ``tests:biquad_q``, since the mc_q row of the statistical benches counts samples within 20 % of the design Q.
+Q is 1.29 to 1.36 at every corner against the design Q of 1, and the BS notch at f0 is only 13 dB deep. The LP phase at VO2 is -90 degrees at f0 while the HP phase there is +97 degrees, so the two paths carry about 7 degrees of excess phase that the sizing script does not model. Most of it is the MI-DDAs' closed loop, whose loop gain at f0 is only 20 dB to 22 dB: at tt, IBIAS of 10 nA and 40 nA instead of 5 nA give Q of 1.181 and 1.089 and f0 of 191.6 Hz and 195.9 Hz, at 818 nA and 2364 nA of supply current (probe decks of the ac and op benches, 2026-12-25). The rest, about 0.09 at 40 nA, is not separated. It stands as ``tests:biquad_q``, since the mc_q row of the statistical benches counts samples within 20 % of the design Q.
 
 Against the ideal model
 ~~~~~~~~~~~~~~~~~~~~~~~

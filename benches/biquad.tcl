@@ -414,7 +414,8 @@ proc biquad::tune {folder} {
     foreach setting {low high} {
         set data [biquad::read_data [file join $folder tune_$setting.txt] {v(vo2)}]
         set label "v(vo2) of tune_$setting.txt"
-        lappend figures f0_${setting}_hz [biquad::natural [dict get $data frequencies] [dict get $data responses v(vo2)] $label]
+        set filter [biquad::low_pass [dict get $data frequencies] [dict get $data responses v(vo2)] $label]
+        lappend figures f0_${setting}_hz [dict get $filter f0] q_${setting} [dict get $filter q]
     }
     lappend figures f0_span [expr {[dict get $figures f0_high_hz] / [dict get $figures f0_low_hz]}]
     return $figures

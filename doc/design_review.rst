@@ -245,5 +245,5 @@ Findings of the biquad
      - Q is about 30 % above the design Q.
      - medium
      - The ac bench reads Q of 1.295 at tt and 1.29 to 1.36 over the corners against the sizing script's 1.00, the BS notch at f0 is 13 dB deep, and the HP phase at f0 is 97 degrees where the LP's is -90 (``signoff sim signoff/biquad.toml ac`` of 2026-12-25).
-     - Not fixed. Most of the excess phase is the MI-DDAs' closed loop, whose loop gain at f0 is only 20 dB to 22 dB (finding 12): at tt, IBIAS raised from 5 nA to 10 nA and 40 nA takes Q to 1.181 and 1.089 and f0 from 187.0 Hz to 191.6 Hz and 195.9 Hz, at a supply current of 818 nA and 2364 nA against 549 nA (probe decks of the ac and op benches with IBIAS changed, 2026-12-25). So IBIAS alone cannot bring Q to 1 within the 1000 nA row; the levers left are the MI-DDA's bandwidth at its present current and a Q trim in the sizing script, which does not model the excess phase yet.
+     - Not fixed. Most of the excess phase is the MI-DDAs' closed loop, whose loop gain at f0 is only 20 dB to 22 dB (finding 12): at tt, IBIAS raised from 5 nA to 10 nA and 40 nA takes Q to 1.181 and 1.089 and f0 from 187.0 Hz to 191.6 Hz and 195.9 Hz, at a supply current of 818 nA and 2364 nA against 549 nA (probe decks of the ac and op benches with IBIAS changed, 2026-12-25). With IBIAS fixed while ISET tunes f0, Q is 1.12 to 1.15 at ISET/sqrt(10) and 1.64 to 2.11 at ISET sqrt(10) (tune bench, q_low and q_high). So IBIAS alone cannot bring Q to 1 within the 1000 nA row, and it would have to track ISET; the levers left are the MI-DDA's bandwidth at its present current and a Q trim in the sizing script, which does not model the excess phase yet.
      - ``tests:biquad_q``

@@ -336,29 +336,36 @@ test ac-unset {the ac step needs the corner} {
 } {1 {} {biquad ac: SIGNOFF_CORNER is not set}}
 
 # tuning
-proc tune_case {low high} {
+proc tune_case {low high {q_low 1.0} {q_high 1.0}} {
     set dir [makeDirectory tune]
-    write_data [file join $dir tune_low.txt] {v(vo2) {lp 1}} $low 1.0
-    write_data [file join $dir tune_high.txt] {v(vo2) {lp 1}} $high 1.0
+    write_data [file join $dir tune_low.txt] {v(vo2) {lp 1}} $low $q_low
+    write_data [file join $dir tune_high.txt] {v(vo2) {lp 1}} $high $q_high
     lassign [post tune $dir] status figures errors
     removeDirectory tune
     list $status [dict keys $figures] [near [dict get $figures f0_low_hz] $low 1e-4] \
-        [near [dict get $figures f0_high_hz] $high 1e-4] [dict get $figures f0_span]
+        [near [dict get $figures f0_high_hz] $high 1e-4] [dict get $figures f0_span] \
+        [dict get $figures q_low] [dict get $figures q_high]
 }
 
 test tune-span {f0 of 63 Hz and 630 Hz spans 10} {
     lassign [tune_case 63.0 630.0] status names low high span
     list $status $names $low $high [near $span 10.0 1e-4]
-} {0 {f0_low_hz f0_high_hz f0_span} ok ok ok}
+} {0 {f0_low_hz q_low f0_high_hz q_high f0_span} ok ok ok}
 
 test tune-swapped {a high setting below the low one reads a span of 0.1, not 10} {
     lassign [tune_case 630.0 63.0] status names low high span
     list $status $names $low $high [near $span 0.1 1e-4]
-} {0 {f0_low_hz f0_high_hz f0_span} ok ok ok}
+} {0 {f0_low_hz q_low f0_high_hz q_high f0_span} ok ok ok}
 
 test tune-unequal {f0 of 80 Hz and 500 Hz spans 6.25, and 0.16 the other way} {
-    list [near [lindex [tune_case 80.0 500.0] end] 6.25 1e-4] [near [lindex [tune_case 500.0 80.0] end] 0.16 1e-4]
+    list [near [lindex [tune_case 80.0 500.0] 4] 6.25 1e-4] [near [lindex [tune_case 500.0 80.0] 4] 0.16 1e-4]
 } {ok ok}
+
+test tune-q {Q of 1.1 at the low end and 1.9 at the high end is read at each end, and the other way} {
+    lassign [tune_case 70.0 500.0 1.1 1.9] - - - - - low_q high_q
+    lassign [tune_case 70.0 500.0 1.9 1.1] - - - - - low_swapped high_swapped
+    list [near $low_q 1.1 0.01] [near $high_q 1.9 0.01] [near $low_swapped 1.9 0.01] [near $high_swapped 1.1 0.01]
+} {ok ok ok ok}
 
 test tune-missing {a missing high run} {
     set dir [makeDirectory tune]

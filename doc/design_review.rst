@@ -62,7 +62,7 @@ Findings of the plan's reviews
      - medium
      - About 50 transients, 85 short runs, four extractions and six fault builds come to 55 to 64 minutes on two cores against the 60-minute limit.
      - Dynamic range from one transient with two windows, fault builds with ``make layout``, and CI timed on two cores against 45 minutes.
-     - ``doc/ci_budget.rst`` holds the measured times of the stages built so far. The biquad's stages are not built: ``tests:finding8_ci_budget``.
+     - ``doc/ci_budget.rst`` holds the measured times of the stages built so far. With the biquad's op, dc, ac and tune benches and its fault, ``make test`` took 3373 s on two cores (clean clone of commit 8473282), over the 45-minute target: ``tests:finding8_ci_budget``.
    * - 9
      - The block misses the 0.1 mm2 area stretch.
      - medium

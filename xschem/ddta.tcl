@@ -326,14 +326,11 @@ proc ddta::biquad {root design} {
 proc ddta::main {root out} {
     source [file join $root design table.tcl]
     file mkdir $out
+    set files [ddta::biquad $root $design]
     foreach name [dict keys [dict get $design variants]] {
-        dict for {file text} [ddta::variant $root $design $name] {
-            set channel [open [file join $out $file] w]
-            puts -nonewline $channel $text
-            close $channel
-        }
+        set files [dict merge $files [ddta::variant $root $design $name]]
     }
-    dict for {file text} [ddta::biquad $root $design] {
+    dict for {file text} $files {
         set channel [open [file join $out $file] w]
         puts -nonewline $channel $text
         close $channel

@@ -408,7 +408,7 @@ proc biquad::cm {folder} {
     return $figures
 }
 
-# figures of the tuning runs, V1 at ISET/sqrt(10) and at ISET sqrt(10)
+# figures of the tuning runs, the LP at VO2 with ISET/sqrt(10) and with ISET sqrt(10)
 proc biquad::tune {folder} {
     set figures {}
     foreach setting {low high} {
@@ -467,22 +467,30 @@ proc biquad::ideal {folder} {
     join $rows \n
 }
 
+# the words after the tag of each log line whose first word is the tag
+proc biquad::tagged {text tag} {
+    set lines {}
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[lindex $words 0] eq $tag} {
+            lappend lines [lrange $words 1 end]
+        }
+    }
+    return $lines
+}
+
 # dc_point lines of the dc bench: gmin, V1 level, VCM, VO2 at the operating point, after 100 ms and
 # at the end of the hold, and the drift of the last quarter, all in volts
 proc biquad::dc_points {text} {
     set points {}
-    foreach line [split $text \n] {
-        if {![string match "dc_point *" [string trimleft $line]]} {
-            continue
-        }
-        set fields [lrange [regexp -all -inline {\S+} $line] 1 end]
+    foreach fields [biquad::tagged $text dc_point] {
         if {[llength $fields] != 7} {
-            error "dc_point line of [llength $fields] fields: \"[string trim $line]\""
+            error "dc_point line of [llength $fields] fields: \"dc_point $fields\""
         }
         set values [concat [lmap field [lrange $fields 0 1] {biquad::engineering $field}] [lrange $fields 2 end]]
         foreach value $values {
             if {![biquad::number $value]} {
-                error "dc_point line with a garbled value: \"[string trim $line]\""
+                error "dc_point line with a garbled value: \"dc_point $fields\""
             }
         }
         lappend points $values
@@ -521,14 +529,9 @@ proc biquad::worse_step {low middle high} {
 # VO2's swing after the supplies come on, from the one dc_ring line
 proc biquad::dc_ring {text} {
     set swings {}
-    foreach line [split $text \n] {
-        set fields [regexp -all -inline {\S+} $line]
-        if {[lindex $fields 0] ne "dc_ring"} {
-            continue
-        }
-        set fields [lrange $fields 1 end]
+    foreach fields [biquad::tagged $text dc_ring] {
         if {[llength $fields] != 1 || ![biquad::number [lindex $fields 0]] || [lindex $fields 0] < 0} {
-            error "garbled dc_ring line: \"[string trim $line]\""
+            error "garbled dc_ring line: \"dc_ring $fields\""
         }
         lappend swings [lindex $fields 0]
     }
@@ -553,7 +556,7 @@ proc biquad::dc {folder} {
     set swing [biquad::dc_ring $text]
     set figures [list vo2_swing_mv [expr {1000.0 * $swing}]]
     if {$swing > $biquad::ring_limit} {
-        if {[regexp -line {^\s*dc_point } $text]} {
+        if {[llength [biquad::tagged $text dc_point]]} {
             error "dc_point lines after a swing of [expr {1000.0 * $swing}] mV"
         }
         return [concat $figures lp_dc_gain_db -200.0]

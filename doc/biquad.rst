@@ -228,13 +228,15 @@ Schematic figures from ``signoff sim signoff/biquad.toml BENCH --schematic --cor
      - +0.52 dB
      - +0.36 dB
 
+At ss and -20 C, a crossing of the specification's ranges, the biquad fails: no setting current brings f0 near 200 Hz and its outputs rest well below VCM, because the DDTA's MO-TA has no headroom there (see the DDTA's crossings). It stands in signoff/pending as tests:crossing_biquad.
+
 At 0.45 V (stretch rows) the supply current is 475 nA to 603 nA and f0_prediction 0.894 to 0.938. lp_dc_gain at 0.45 V holds at tt, ss and tt 85 C and reads -200 dB at tt -20 C, where one hold still drifts by 0.29 mV over its last 5 s.
 
 The tune bench runs its transient ops at reltol 1e-3. At reltol 1e-4 the transient op at ISET sqrt(10) and tt 85 C creeps in steps of about 2 ms, as the nodes jitter by 0.3 uV, and took 1161 s alone (23.8 minutes for the bench); at 1e-3 the bench takes about 1 minute and gives the same f0 at both ends within 0.001 Hz. At tt, ss and tt -20 C the span moves by 0.01 % to 0.2 % between the two settings. The tuning_span figures above are from ``signoff sim signoff/biquad.toml tune --schematic`` at reltol 1e-3 (2026-12-25, after commit f981217).
 
 The DC gain at tt -20 C is ill-conditioned as the hazard on bulk nodes says. With gmin 1e-15 the operating point at VCM + 10 mV reads VO2 2.2 mV low, and 20 s of hold move the VCM - 10 mV point by 2.1 mV, while the gmin 1e-18 points give 0.78 dB and 1.05 dB. The row stands in ``signoff/pending`` with this spread.
 
-Q is 1.29 to 1.36 at every corner against the design Q of 1, and the BS notch at f0 is only 13 dB deep. The LP phase at VO2 is -90 degrees at f0 while the HP phase there is +97 degrees, so the two paths carry about 7 degrees of excess phase that the sizing script does not model. Most of it is the MI-DDAs' closed loop, whose loop gain at f0 is only 20 dB to 22 dB: at tt, IBIAS of 10 nA and 40 nA instead of 5 nA give Q of 1.181 and 1.089 and f0 of 191.6 Hz and 195.9 Hz, at 818 nA and 2364 nA of supply current (probe decks of the ac and op benches, 2026-12-25). The rest, about 0.09 at 40 nA, is not separated. Since IBIAS stays while ISET tunes f0, Q grows with f0: 1.12 to 1.15 at ISET/sqrt(10) and 1.64 to 2.11 at ISET sqrt(10) over the corners (tune bench, ``signoff sim signoff/biquad.toml tune --schematic`` of 2026-12-25, read again by the post script with q_low and q_high). It stands as ``tests:biquad_q``, since the mc_q row of the statistical benches counts samples within 20 % of the design Q.
+Q is 1.29 to 1.36 at every corner against the design Q of 1, and the BS notch at f0 is only 13 dB deep. The LP phase at VO2 is -90 degrees at f0 while the HP phase there is +97 degrees, so the two paths carry about 7 degrees of excess phase that the sizing script does not model. Most of it is the MI-DDAs' closed loop, whose loop gain at f0 is only 20 dB to 22 dB: at tt, IBIAS of 10 nA and 40 nA instead of 5 nA give Q of 1.181 and 1.089 and f0 of 191.6 Hz and 195.9 Hz, at 818 nA and 2364 nA of supply current (probe decks of the ac and op benches, 2026-12-25). The rest, about 0.09 at 40 nA, is not separated. Since IBIAS stays while ISET tunes f0, Q grows with f0: 1.12 to 1.15 at ISET/sqrt(10) and 1.64 to 2.11 at ISET sqrt(10) over the corners (tune bench, ``signoff sim signoff/biquad.toml tune --schematic`` of 2026-12-25, read again by the post script with q_low and q_high). It stands as tests:biquad_q, and the mc_q row fails with it, since that row counts samples within 20 % of the design Q.
 
 Against the ideal model
 ~~~~~~~~~~~~~~~~~~~~~~~

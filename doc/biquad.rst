@@ -213,13 +213,20 @@ Schematic figures from ``signoff sim signoff/biquad.toml BENCH --schematic --cor
      - 1.315
      - 1.299
      - 1.359
-   * - Q at ISET/sqrt(10), ISET sqrt(10) (no row)
-     -
-     - 1.125, 1.829
-     - 1.123, 1.714
-     - 1.125, 1.912
-     - 1.129, 1.636
-     - 1.146, 2.113
+   * - q_tune_low (Q at ISET/sqrt(10))
+     - 0.8 to 1.2
+     - 1.125
+     - 1.123
+     - 1.125
+     - 1.129
+     - 1.146
+   * - q_tune_high (Q at ISET sqrt(10))
+     - 0.8 to 1.2
+     - 1.829, miss
+     - 1.714, miss
+     - 1.912, miss
+     - 1.636, miss
+     - 2.113, miss
    * - CM high-pass at 10 f0 against ideal
      -
      - +0.61 dB
@@ -236,7 +243,7 @@ The tune bench runs its transient ops at reltol 1e-3. At reltol 1e-4 the transie
 
 The DC gain at tt -20 C is ill-conditioned as the hazard on bulk nodes says. With gmin 1e-15 the operating point at VCM + 10 mV reads VO2 2.2 mV low, and 20 s of hold move the VCM - 10 mV point by 2.1 mV, while the gmin 1e-18 points give 0.78 dB and 1.05 dB. The row stands in ``signoff/pending`` with this spread.
 
-Q is 1.29 to 1.36 at every corner against the design Q of 1, and the BS notch at f0 is only 13 dB deep. The LP phase at VO2 is -90 degrees at f0 while the HP phase there is +97 degrees, so the two paths carry about 7 degrees of excess phase that the sizing script does not model. Most of it is the MI-DDAs' closed loop, whose loop gain at f0 is only 20 dB to 22 dB: at tt, IBIAS of 10 nA and 40 nA instead of 5 nA give Q of 1.181 and 1.089 and f0 of 191.6 Hz and 195.9 Hz, at 818 nA and 2364 nA of supply current (probe decks of the ac and op benches, 2026-12-25). The rest, about 0.09 at 40 nA, is not separated. Since IBIAS stays while ISET tunes f0, Q grows with f0: 1.12 to 1.15 at ISET/sqrt(10) and 1.64 to 2.11 at ISET sqrt(10) over the corners (tune bench, ``signoff sim signoff/biquad.toml tune --schematic`` of 2026-12-25, read again by the post script with q_low and q_high). It stands as tests:biquad_q, and the mc_q row fails with it, since that row counts samples within 20 % of the design Q.
+Q is 1.29 to 1.36 at every corner against the design Q of 1, and the BS notch at f0 is only 13 dB deep. The LP phase at VO2 is -90 degrees at f0 while the HP phase there is +97 degrees, so the two paths carry about 7 degrees of excess phase that the sizing script does not model. Most of it is the MI-DDAs' closed loop, whose loop gain at f0 is only 20 dB to 22 dB: at tt, IBIAS of 10 nA and 40 nA instead of 5 nA give Q of 1.181 and 1.089 and f0 of 191.6 Hz and 195.9 Hz, at 818 nA and 2364 nA of supply current (probe decks of the ac and op benches, 2026-12-25). The rest, about 0.09 at 40 nA, is not separated. Since IBIAS stays while ISET tunes f0, Q grows with f0: 1.12 to 1.15 at ISET/sqrt(10) and 1.64 to 2.11 at ISET sqrt(10) over the corners (tune bench, ``signoff sim signoff/biquad.toml tune --schematic`` of 2026-12-25, read again by the post script with q_low and q_high). It stands as tests:biquad_q, and the mc_q row fails with it, since that row counts samples within 20 % of the design Q. The q_tune_high row misses with it at every corner (``biquad:spec:q_tune_high/schematic``); q_tune_low is met.
 
 Against the ideal model
 ~~~~~~~~~~~~~~~~~~~~~~~
